@@ -1,0 +1,52 @@
+.subckt caybank clk ce we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7
++ sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
+
+* power gating
+xsleep sleep vddp ready clamp force vdd vss sleep_ctrl
+
+* control and column select
+xcontrol clk ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp vss control
+
+* row address and data registers
+xra1 addr1 clk vss ra1 vddp vss dff
+xra2 addr2 clk vss ra2 vddp vss dff
+xra3 addr3 clk vss ra3 vddp vss dff
+xra4 addr4 clk vss ra4 vddp vss dff
+xrd0 din0 clk vss rd0 vddp vss dff
+xrd1 din1 clk vss rd1 vddp vss dff
+xrd2 din2 clk vss rd2 vddp vss dff
+xrd3 din3 clk vss rd3 vddp vss dff
+xrd4 din4 clk vss rd4 vddp vss dff
+xrd5 din5 clk vss rd5 vddp vss dff
+xrd6 din6 clk vss rd6 vddp vss dff
+xrd7 din7 clk vss rd7 vddp vss dff
+
+* row decoder and array
+xrow ra1 ra2 ra3 ra4 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vddp vss row_decoder
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdd vss array
+
+* sense slices
+xslice0 bl0 bl1 blb0 blb1 preb ysel0 ysel1 sae wen rd0 force dout0 vdd vddp vss sense_slice
+xslice1 bl2 bl3 blb2 blb3 preb ysel0 ysel1 sae wen rd1 force dout1 vdd vddp vss sense_slice
+xslice2 bl4 bl5 blb4 blb5 preb ysel0 ysel1 sae wen rd2 force dout2 vdd vddp vss sense_slice
+xslice3 bl6 bl7 blb6 blb7 preb ysel0 ysel1 sae wen rd3 force dout3 vdd vddp vss sense_slice
+xslice4 bl8 bl9 blb8 blb9 preb ysel0 ysel1 sae wen rd4 force dout4 vdd vddp vss sense_slice
+xslice5 bl10 bl11 blb10 blb11 preb ysel0 ysel1 sae wen rd5 force dout5 vdd vddp vss sense_slice
+xslice6 bl12 bl13 blb12 blb13 preb ysel0 ysel1 sae wen rd6 force dout6 vdd vddp vss sense_slice
+xslice7 bl14 bl15 blb14 blb15 preb ysel0 ysel1 sae wen rd7 force dout7 vdd vddp vss sense_slice
+
+* wire loads, for slices at a 3.8 um pitch and a decoder 30 um tall
+cwclk clk vss 12f      $ 80 um of metal2 to 15 registers and control
+cwpreb preb vss 5f     $ 32 um along the slices
+cwysel0 ysel0 vss 5f   $ 32 um along the slices
+cwysel1 ysel1 vss 5f   $ 32 um along the slices
+cwsae sae vss 5f       $ 32 um along the slices
+cwwen wen vss 5f       $ 32 um along the slices
+cwwlen wlen vss 5f     $ 30 um up the word-line drivers
+cwclamp clamp vss 5f   $ 30 um up the word-line clamps
+cwforce force vss 6f   $ 40 um from the sleep controller along the slices
+cwready ready vss 3f   $ 20 um to control
+.ends caybank
