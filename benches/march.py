@@ -37,7 +37,7 @@ def operations_of(name):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + deck.PARENTS
+    includes = deck.command_includes()
     saves = ["v(vdd)"] + [f"v({name})" for name in deck.OUTPUTS]
 
     runs = {}

@@ -61,7 +61,7 @@ def write_deck(folder, interval, first, solver):
     text = deck.macro_deck(
         f"caybank wake, release {interval:.3f} ns before an edge", operations, base_words(), saves,
         initial_sleep=1, sleep_edges=[(release, 0)], solver=solver,
-        includes=[os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + deck.PARENTS,
+        includes=deck.command_includes(),
         extra=["* dout holds the complement of the word that is read"] + dout_ic(DATA ^ 0xFF) + [""],
         measures=["wrdata wake.txt " + " ".join(saves)])
     folder.mkdir(parents=True, exist_ok=True)

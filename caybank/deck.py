@@ -5,6 +5,7 @@ A sequence is a list of steps, one a clock cycle, except ("gap", ns) which holds
 presented at the pins while the macro must ignore it.
 """
 
+import os
 from pathlib import Path
 
 from caybank import patterns
@@ -20,6 +21,18 @@ START_NS = 3.0
 # blocks above the listed cells, which a command bench includes from the project itself
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = [str(ROOT / "netlist" / name) for name in ("array.sp", "row_decoder.sp", "control.sp", "caybank.sp")]
+
+
+
+def command_includes():
+    """Includes of a command bench: the corner header and listed cells that signoff gives it, the
+    kit's standard cells for the pin drivers and loads, and the levels above the listed cells."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    cells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not cells.is_file():
+        raise FileNotFoundError(f"no standard-cell netlist at {cells}")
+    return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], str(cells)] + PARENTS
+
 
 PINS = ["clk", "ce", "we"] + [f"addr{i}" for i in range(5)] + [f"din{i}" for i in range(BITS)] + ["sleep"]
 OUTPUTS = [f"dout{i}" for i in range(BITS)]

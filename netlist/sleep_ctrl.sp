@@ -54,4 +54,6 @@ cwrr rr vss 2f                                            $ 10 um of wire to the
 
 * wire loads
 cwhdr hdr vss 5f                                          $ 25 um gate strap along the header fingers
+cwsb sb vss 1f                                            $ 5 um to the receiver
+cwreadyb readyb vss 1f                                    $ 5 um to the output stage
 .ends sleep_ctrl

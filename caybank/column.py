@@ -1,0 +1,75 @@
+"""Decks of one slice on a full row and its two full columns, driven by the real control, registers,
+predecoders and word-line driver: the split and write benches."""
+
+from caybank import deck
+
+ROWS = 16
+COLUMNS = 16
+SELECTED_ROW = 15
+BITLINE_WIRE_FF = 6.0
+WORDLINE_WIRE_FF = 4.5
+PINS = ("clk", "ce", "we", "addr0", "addr1", "addr2", "addr3", "addr4", "din", "sleep")
+
+
+def driven(name, wave):
+    return [f"v{name}_src {name}_src 0 pwl({wave.pwl('{vdd}')})",
+            f"xdrive_{name} {name} {name}_src vbench 0 sg13g2_buf_4"]
+
+
+def circuit():
+    lines = ["xsleep sleep vddp ready clamp force vdd 0 sleep_ctrl",
+             "xcontrol clk ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp 0 control"]
+    lines += [f"xra{bit} addr{bit} clk 0 ra{bit} vddp 0 dff" for bit in range(1, 5)]
+    lines += ["xrd din clk 0 rd vddp 0 dff",
+              "xrow ra1 ra2 ra3 ra4 wlen clamp " + " ".join(f"wl{row}" for row in range(ROWS)) + " vdd vddp 0 row_decoder",
+              "xslice bl0 bl1 blb0 blb1 preb ysel0 ysel1 sae wen rd force dout vdd vddp 0 sense_slice",
+              "xload q qn clk dout vbench vbench 0 sg13g2_dfrbp_1", ""]
+    lines.append("* both columns of the slice, every row")
+    for row in range(ROWS):
+        for column in (0, 1):
+            lines.append(f"xr{row}c{column} wl{row} bl{column} blb{column} vdd 0 bitcell")
+    lines.append("* the rest of the selected row, its bitlines held at the supply")
+    for column in range(2, COLUMNS):
+        lines.append(f"xr{SELECTED_ROW}c{column} wl{SELECTED_ROW} vdd vdd vdd 0 bitcell")
+    lines += [f"cwbl{column} bl{column} 0 {BITLINE_WIRE_FF}f" for column in (0, 1)]
+    lines += [f"cwblb{column} blb{column} 0 {BITLINE_WIRE_FF}f" for column in (0, 1)]
+    lines += [f"cwwl{row} wl{row} 0 {WORDLINE_WIRE_FF}f" for row in range(ROWS)]
+    return lines + [""]
+
+
+def pins(operations):
+    """Pin levels for a list of ("read",) or ("write", bit) accesses to word 30 (row 15, column 0),
+    one a cycle from the edge at START_NS."""
+    waves = {name: deck.Waveform(0) for name in PINS}
+    for index, operation in enumerate(operations):
+        edge = deck.START_NS + index * deck.PERIOD_NS
+        levels = {"ce": 1, "addr1": 1, "addr2": 1, "addr3": 1, "addr4": 1, "addr0": 0,
+                  "we": int(operation[0] == "write"), "din": operation[1] if operation[0] == "write" else 0}
+        for name, level in levels.items():
+            waves[name].set(edge - deck.SETUP_NS, level)
+        waves["clk"].set(edge - deck.EDGE_NS / 2, 1)
+        waves["clk"].set(edge + deck.PERIOD_NS / 2 - deck.EDGE_NS / 2, 0)
+    lines = []
+    for name, wave in waves.items():
+        lines += driven(name, wave)
+    return lines + [""]
+
+
+def column_deck(title, includes, operations, selected, others, saves, output, stop=None):
+    """selected is the value stored in the accessed cell, others the value of every other cell of
+    both columns."""
+    lines = [title] + [f".include {path}" for path in includes]
+    lines += ["", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
+    lines += circuit() + pins(operations)
+    for row in range(ROWS):
+        for column in (0, 1):
+            value = selected if (row, column) == (SELECTED_ROW, 0) else others
+            lines.append(f".ic v(xr{row}c{column}.q)={{{value}*vdd}} v(xr{row}c{column}.qb)={{{1 - value}*vdd}}")
+    for column in range(2, COLUMNS):
+        lines.append(f".ic v(xr{SELECTED_ROW}c{column}.q)={{vdd}} v(xr{SELECTED_ROW}c{column}.qb)=0")
+    if stop is None:
+        stop = deck.START_NS + len(operations) * deck.PERIOD_NS
+    lines += ["", ".options method=gear reltol=1e-4 klu", f".tran 0.05n {stop:.3f}n", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saves), "run", f"wrdata {output} " + " ".join(saves), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
