@@ -14,10 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from caybank import column, deck, split, waves  # noqa: E402
 
-# offset staircase, common mode 0.1 V below the supply as in a read
+# offset staircase, common mode 0.1 V below the supply as in a read. The amplifier nodes need
+# about 1 ns at ss_cold to recover from a decision, so each step restores the bitlines first.
 STEP_MV = 2.0
-RANGE_MV = 60.0
-STEP_NS = 2.5
+RANGE_MV = 50.0
+STEP_NS = 4.0
+DEVELOP_NS = 2.0
+SENSE_NS = 2.6
 COMMON_MODE_V = 0.1
 
 
@@ -41,15 +44,17 @@ def offset_deck(includes):
               "xslice bl0 bl1 blb0 blb1 preb ysel0 ysel1 sae wen din force dout vdd vdd 0 sense_slice",
               "xload q qn sae dout vbench vbench 0 sg13g2_dfrbp_1", ""]
 
-    # bitline levels through the bitline's own capacitance and a source resistance
+    # each step: precharge level, then the difference, as a read develops it, then sense enable
     positive, negative = [], []
     for index, step in enumerate(steps_mv()):
         start = index * STEP_NS
         half = step / 2e3
-        positive += [f"{start + 0.1:.3f}n {{vdd-{COMMON_MODE_V}+({half:.5f})}}", f"{start + STEP_NS:.3f}n {{vdd-{COMMON_MODE_V}+({half:.5f})}}"]
-        negative += [f"{start + 0.1:.3f}n {{vdd-{COMMON_MODE_V}-({half:.5f})}}", f"{start + STEP_NS:.3f}n {{vdd-{COMMON_MODE_V}-({half:.5f})}}"]
-    lines += [f"vbl bl_src 0 pwl(0 {{vdd-{COMMON_MODE_V}}} " + " ".join(positive) + ")",
-              f"vblb blb_src 0 pwl(0 {{vdd-{COMMON_MODE_V}}} " + " ".join(negative) + ")",
+        for points, sign in ((positive, "+"), (negative, "-")):
+            points += [f"{start + 0.1:.3f}n {{vdd}}", f"{start + DEVELOP_NS:.3f}n {{vdd}}",
+                       f"{start + DEVELOP_NS + 0.1:.3f}n {{vdd-{COMMON_MODE_V}{sign}({half:.5f})}}",
+                       f"{start + STEP_NS:.3f}n {{vdd-{COMMON_MODE_V}{sign}({half:.5f})}}"]
+    lines += [f"vbl bl_src 0 pwl(0 {{vdd}} " + " ".join(positive) + ")",
+              f"vblb blb_src 0 pwl(0 {{vdd}} " + " ".join(negative) + ")",
               "rbl bl_src bl0 2k", "rblb blb_src blb0 2k",
               "cbl bl0 0 21f", "cblb blb0 0 21f",
               "cbl1 bl1 0 21f", "cblb1 blb1 0 21f", ""]
@@ -57,8 +62,8 @@ def offset_deck(includes):
     sense = deck.Waveform(0)
     for index in range(len(steps_mv())):
         start = index * STEP_NS
-        sense.set(start + 1.0, 1)
-        sense.set(start + 2.0, 0)
+        sense.set(start + SENSE_NS, 1)
+        sense.set(start + SENSE_NS + 1.0, 0)
     lines += column.driven("sae", sense)
     lines += ["vpreb preb 0 {vdd}", "vysel0 ysel0 0 {vdd}", "vysel1 ysel1 0 0", "vwen wen 0 0",
               "vdin din 0 0", "vforce force 0 0", ""]
@@ -94,7 +99,7 @@ def main():
         value = split.split_at_sense(time, table["v(sae)"], table["v(bl0)"], table["v(blb0)"], vdd, fall)
 
         table = waves.read(folder / "offset" / "offset.txt")
-        moments = [index * STEP_NS + 1.9 for index in range(len(steps_mv()))]
+        moments = [index * STEP_NS + SENSE_NS + 0.9 for index in range(len(steps_mv()))]
         decisions = split.decisions_at(table["time"] * 1e9, table["v(xslice.sa)"], table["v(xslice.sab)"], moments)
         offset = split.flip_point(steps_mv(), decisions) / 1e3
     except (waves.WaveError, split.SplitError, KeyError) as error:

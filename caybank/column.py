@@ -24,6 +24,10 @@ def circuit():
               "xrow ra1 ra2 ra3 ra4 wlen clamp " + " ".join(f"wl{row}" for row in range(ROWS)) + " vdd vddp 0 row_decoder",
               "xslice bl0 bl1 blb0 blb1 preb ysel0 ysel1 sae wen rd force dout vdd vddp 0 sense_slice",
               "xload q qn clk dout vbench vbench 0 sg13g2_dfrbp_1", ""]
+    lines.append("* the other seven slices load the control lines as in the macro, their bitlines held at the supply")
+    lines += [f"xslice{index} vdd vdd vdd vdd preb ysel0 ysel1 sae wen rd force dout{index} vdd vddp 0 sense_slice"
+              for index in range(1, 8)]
+    lines.append("")
     lines.append("* both columns of the slice, every row")
     for row in range(ROWS):
         for column in (0, 1):

@@ -18,7 +18,7 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - critical
      - READY, from a rail-ready chain powered by VDDP, releases the clamps and the forcing. The CE and WE registers stay in clear until READY, so every earlier edge is a no-operation.
      - wake bench: releases at several phases with the pins presenting writes of complementary data, word lines checked below 0.1 V before READY
-     - WAKE
+     - yes
    * - R2
      - Sign-off CPU time. About 2,500 PSP instances at about 12 ms a Newton iteration and 500 steps a cycle give 18 to 24 s a cycle, so one march corner could take over an hour.
      - critical
@@ -36,13 +36,13 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - major
      - The wake bench searches the release-to-edge interval for the latest failing phase and times the first correct read from there.
      - wake bench
-     - WAKE
+     - yes
    * - R5
      - Split bench with one row of cells and no row decoder, about 2.5 times faster than the macro.
      - major
      - Two full 16-cell columns with wire, unselected cells storing the opposite data, and a full row driven by the real predecoder and word-line driver.
-     - split bench compared with the split at SAE of the access bench at tt and ss_cold, within 5%
-     - SPLIT
+     - split bench, loaded by all eight slices, compared with the split at SAE of the access bench at tt and ss_cold, within 5%
+     - yes
    * - R6
      - Word line, write drive and SAE closing on the next rising edge at ss_cold, so a write to one row could overwrite the next row of the same column.
      - major
@@ -54,13 +54,13 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - major
      - No clocked element on VDD. Every input pin enters an inverter gate on VDDP.
      - sleep bench with CLK at 100 MHz and the inputs toggling
-     - SLEEP
+     - yes
    * - R8
      - Sleep current taken before VDDP settles, missing most of the header's share.
      - major
      - The sleep window opens on a settled VDDP and the bench checks that VDDP has stopped moving.
      - sleep bench prints the VDDP drift over its window
-     - SLEEP
+     - yes
    * - R9
      - A planted SAE fault two stages short left enough split to flip no row.
      - major
@@ -95,17 +95,17 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - Write margin never run with mismatch, although the read SNM target favours a weak access device.
      - major
      - A fixed-seed mismatch bench at sf_cold that writes both values through the real write driver, mux and self-timed word line, with a positive margin required at mean minus 3 sigma.
-     - write bench
-     - WRITE
+     - write bench, write_margin row of the project's own configuration, 20 samples at sf_cold
+     - yes
    * - S3
      - READY rising together with a CLK edge lets CE leave clear while WE does not, turning a write into a read.
      - major
-     - The clear of CE and WE is released through a latch transparent while CLK is high, so the release never falls close before a rising edge. A READY that rises in the low phase releases the clear just after the next rising edge, which stays a no-operation.
-     - wake bench releases at phases around an edge with writes presented
-     - WAKE
+     - WE leaves clear at READY and CE about 0.65 ns later, so an edge that finds CE released also finds WE released and an earlier edge is a no-operation. The first edge with CE high must come at least t_wake_setup after SLEEP falls, which is t_ready plus the CE release at ss_cold.
+     - wake bench: releases 0.2, 0.5 and 1.0 ns before an edge and 0.1 ns after one, a write of complementary data presented at the next edge, then a read of the word
+     - yes
    * - S4
      - No bench checked that DOUT is held in sleep, and sleep entry could be skipped by starting the bench asleep.
      - major
      - The sleep bench reads a mixed word and raises SLEEP within the transient, and compares DOUT with that word until the first read after wake-up.
      - sleep bench, bits_lost
-     - SLEEP
+     - yes

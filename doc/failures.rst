@@ -6,7 +6,7 @@ Each failure met while the macro was designed, with its cause and the fix that i
 Wake-up stretched by a clock-phased clear release
 -------------------------------------------------
 
-The first control draft released the clear of the CE and WE registers through a latch transparent while CLK is high, so the release could not fall just before a rising edge. A READY that rose early in the low phase then waited up to 5 ns for the next high phase, and the worst wake-up came to t_ready plus 20 ns plus the access time, past the 20 ns limit. The clear is now released straight from READY, WE first and CE about 0.5 ns later (ss_cold). An edge that finds CE released also finds WE released, so a write presented at that edge is never turned into a read.
+The first control draft released the clear of the CE and WE registers through a latch transparent while CLK is high, so the release could not fall just before a rising edge. A READY that rose early in the low phase then waited up to 5 ns for the next high phase, and the worst wake-up came to t_ready plus 20 ns plus the access time, past the 20 ns limit. The clear is now released straight from READY, WE first and CE about 0.65 ns later (ss_cold). An edge that finds CE released also finds WE released, so a write presented at that edge is never turned into a read.
 
 CE register held in clear
 -------------------------

@@ -1,6 +1,6 @@
 .subckt control clk ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp vss
 
-* clear release, we first and ce 0.5 ns later at ss_cold, so an edge that sees ce released also sees we
+* clear release, we first and ce 0.65 ns later at ss_cold, so an edge that sees ce released also sees we
 xrbn readyb ready vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrbp readyb ready vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xr1n r1 readyb vss vss sg13_lv_nmos w=0.15u l=0.5u       $ long channel, 0.15 ns a stage at ss_cold
@@ -47,7 +47,7 @@ xrwn rwl rwlb vss vss sg13_lv_nmos w=1u l=0.13u
 xrwg vss rwl vss vss sg13_lv_nmos w=6.4u l=0.13u         $ gate load of 32 access devices
 cwrwl rwl vss 4.5f                                        $ word-line wire
 
-* sense delay, with the sense enable gates 0.3 ns past the replica word line at ss_cold
+* sense delay: sense enable 0.4 ns after the word line at ss_cold, most of it in the enable gates
 xs1n s1 rwl vss vss sg13_lv_nmos w=0.3u l=0.13u
 xs1p s1 rwl vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xs2n go s1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -65,7 +65,7 @@ xsen3 se2 doneb vss vss sg13_lv_nmos w=1.2u l=0.13u
 xsap sae saeb vddp vddp sg13_lv_pmos w=5u l=0.13u        $ eight latch tails and gates, about 40 fF
 xsan sae saeb vss vss sg13_lv_nmos w=2.5u l=0.13u
 
-* reset delay, 0.5 ns past sense enable at ss_cold: the latch resolves and the output latch takes it
+* reset delay: done 0.35 ns after sense enable at ss_cold, which leaves sense enable high for 0.75 ns, time for the latch to resolve and the output latch to take it
 xd1n d1 go vss vss sg13_lv_nmos w=0.15u l=0.35u
 xd1p d1 go vddp vddp sg13_lv_pmos w=0.3u l=0.35u
 xd2n d2 d1 vss vss sg13_lv_nmos w=0.15u l=0.35u
