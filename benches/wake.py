@@ -62,7 +62,9 @@ def write_deck(folder, interval, first, solver):
         f"caybank wake, release {interval:.3f} ns before an edge", operations, base_words(), saves,
         initial_sleep=1, sleep_edges=[(release, 0)], solver=solver,
         includes=deck.command_includes(),
-        extra=["* dout holds the complement of the word that is read"] + dout_ic(DATA ^ 0xFF) + [""],
+        extra=["* dout holds the complement of the word that is read"] + dout_ic(DATA ^ 0xFF)
+        + ["* the periphery rail starts collapsed, which also gives the operating point a defined start",
+           ".ic v(xmacro.vddp)=0", ""],
         measures=["wrdata wake.txt " + " ".join(saves)])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)

@@ -27,3 +27,8 @@ Time step too small in the sleep controller
 -------------------------------------------
 
 With the trapezoidal method at a relative tolerance of 1e-3, the function runs of the whole macro stopped with a time step too small at the sleep controller's SLEEP inverter. Every macro deck now uses the gear method.
+
+Operating point from sleep
+--------------------------
+
+The wake bench starts asleep. With SLEEP high from the start the periphery rail is set only by leakage, and the operating point of the final timing run (gear, relative tolerance 1e-4) failed at ss_cold after gmin and source stepping, although the looser function runs had converged. The bench now starts the rail at 0 V with an initial condition, which is the collapsed state it must start from anyway, and the operating point converges at once.
