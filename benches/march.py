@@ -5,6 +5,7 @@ import os
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -44,34 +45,53 @@ def main():
     for name in patterns.PATTERNS:
         operations = operations_of(name)
         initial = patterns.words(patterns.PRELOAD[name])
-        text = deck.macro_deck(f"caybank march, {name} over {patterns.PRELOAD[name]}", operations, initial,
-                               saves, solver="function", includes=includes,
-                               measures=["wrdata march.txt " + " ".join(saves)])
         run_folder = folder / name
         run_folder.mkdir(parents=True, exist_ok=True)
+        runs[name] = (operations, initial, run_folder)
+
+    def start(name, solver):
+        operations, initial, run_folder = runs[name]
+        text = deck.macro_deck(f"caybank march, {name} over {patterns.PRELOAD[name]}", operations, initial,
+                               saves, solver=solver, includes=includes,
+                               measures=["wrdata march.txt " + " ".join(saves)])
         (run_folder / "deck.sp").write_text(text)
         log = open(run_folder / "run.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run_folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        runs[name] = (process, operations, initial, run_folder)
+        return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT)
 
+    # a deck that stops with a time step too small is rerun once at the tighter tolerance
+    running = {name: start(name, "function") for name in runs}
+    reruns = 0
     failed = False
-    for name, (process, _, _, run_folder) in runs.items():
-        if process.wait() != 0:
-            print(f"march: ngspice failed on {name}, see {run_folder / 'run.log'}", file=sys.stderr)
-            failed = True
+    while running:
+        time.sleep(2)
+        for name, process in list(running.items()):
+            if process.poll() is None:
+                continue
+            del running[name]
+            if process.returncode == 0:
+                continue
+            log = runs[name][2] / "run.log"
+            if "Timestep too small" in log.read_text() and not (runs[name][2] / "first.log").exists():
+                print(f"march: {name} stopped with a time step too small, rerun at a relative tolerance of 1e-4",
+                      file=sys.stderr)
+                log.rename(runs[name][2] / "first.log")
+                running[name] = start(name, "function_tight")
+                reruns += 1
+            else:
+                print(f"march: ngspice failed on {name}, see {log}", file=sys.stderr)
+                failed = True
     if failed:
         return 1
 
     total = 0
     cycles = 0
-    for name, (_, operations, initial, run_folder) in runs.items():
+    for name, (operations, initial, run_folder) in runs.items():
         try:
             table = waves.read(run_folder / "march.txt")
             expected = readback.expected_reads(initial, operations)
-            time = table["time"] * 1e9
+            moments = table["time"] * 1e9
             vdd = float(np.median(table["v(vdd)"]))
-            sampled = [[float(np.interp(at, time, table[f"v(dout{bit})"])) for bit in range(BITS)]
+            sampled = [[float(np.interp(at, moments, table[f"v(dout{bit})"])) for bit in range(BITS)]
                        for at in deck.sample_times(operations)]
             errors = readback.bit_errors(expected, sampled, vdd)
         except (waves.WaveError, readback.SequenceError, KeyError) as error:
@@ -84,6 +104,7 @@ def main():
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"bit_errors = {total}")
     print(f"cpu_s_per_cycle = {seconds / cycles:.2f}")
+    print(f"reruns = {reruns}")
     return 0
 
 

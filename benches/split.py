@@ -53,8 +53,8 @@ def offset_deck(includes):
             points += [f"{start + 0.1:.3f}n {{vdd}}", f"{start + DEVELOP_NS:.3f}n {{vdd}}",
                        f"{start + DEVELOP_NS + 0.1:.3f}n {{vdd-{COMMON_MODE_V}{sign}({half:.5f})}}",
                        f"{start + STEP_NS:.3f}n {{vdd-{COMMON_MODE_V}{sign}({half:.5f})}}"]
-    lines += [f"vbl bl_src 0 pwl(0 {{vdd}} " + " ".join(positive) + ")",
-              f"vblb blb_src 0 pwl(0 {{vdd}} " + " ".join(negative) + ")",
+    lines += ["vbl bl_src 0 pwl(0 {vdd} " + " ".join(positive) + ")",
+              "vblb blb_src 0 pwl(0 {vdd} " + " ".join(negative) + ")",
               "rbl bl_src bl0 2k", "rblb blb_src blb0 2k",
               "cbl bl0 0 21f", "cblb blb0 0 21f",
               "cbl1 bl1 0 21f", "cblb1 blb1 0 21f", ""]

@@ -37,10 +37,12 @@ def command_includes():
 PINS = ["clk", "ce", "we"] + [f"addr{i}" for i in range(5)] + [f"din{i}" for i in range(BITS)] + ["sleep"]
 OUTPUTS = [f"dout{i}" for i in range(BITS)]
 
-# timing runs keep a tight tolerance; function runs only need levels and take four times fewer points
+# timing runs keep a tight tolerance; function runs only need levels and take four times fewer points.
+# function_tight is the rerun of a function deck that stopped with a time step too small.
 SOLVER = {
     "timing": (".options method=gear reltol=1e-4 klu", 0.1),
     "function": (".options method=gear klu", 0.5),
+    "function_tight": (".options method=gear reltol=1e-4 klu", 0.5),
 }
 
 

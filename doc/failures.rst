@@ -32,3 +32,8 @@ Operating point from sleep
 --------------------------
 
 The wake bench starts asleep. With SLEEP high from the start the periphery rail is set only by leakage, and the operating point of the final timing run (gear, relative tolerance 1e-4) failed at ss_cold after gmin and source stepping, although the looser function runs had converged. The bench now starts the rail at 0 V with an initial condition, which is the collapsed state it must start from anyway, and the operating point converges at once.
+
+Time step too small in the march at sf_cold
+-------------------------------------------
+
+In the first whole sign-off, two of the three march decks at sf_cold stopped with a time step too small at the same instant, 0.82 ns after the falling edge of the first read, naming the sleep controller's SLEEP inverter output, while the other four corners ran clean. A shorter deck with the same reads at sf_cold ran through, as did the failing deck at a relative tolerance of 1e-4 past the point of failure. Adding a shunt conductance to every node or raising gmin did not help. The receiver's internal stack nodes now carry their local wire capacitance, and a march deck that stops with a time step too small is rerun once at a relative tolerance of 1e-4. The bench prints the number of reruns, and a rerun that fails again fails the bench.

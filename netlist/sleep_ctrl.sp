@@ -56,4 +56,8 @@ cwrr rr vss 2f                                            $ 10 um of wire to the
 cwhdr hdr vss 5f                                          $ 25 um gate strap along the header fingers
 cwsb sb vss 1f                                            $ 5 um to the receiver
 cwreadyb readyb vss 1f                                    $ 5 um to the output stage
+cwrx rx vss 0.5f                                          $ local wire inside the receiver stacks
+cwry ry vss 0.5f
+cwrz rz vss 0.5f
+cwhgs hgs vss 0.5f
 .ends sleep_ctrl

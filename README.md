@@ -26,7 +26,29 @@ caybank is a 32-word by 8-bit clocked SRAM macro for the IHP SG13G2 process, bui
 
 Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout yet) and names the run that made it.
 
-RESULTS_TABLE
+Run 1 is the whole sign-off of commit 7a7bbe9 on a clean clone (`.ci/run`, 2026-12-24). Figures from other runs say so.
+
+| Row | Limit | Figure (schematic) | Corner | Run |
+|---|---|---|---|---|
+| read_access | at most 4 ns | 1.47 ns (0.91 tt, 0.65 ff_hot, 1.17 sf_cold, 1.18 fs_hot) | ss_cold | run 1 |
+| read_access_slow (stretch) | at most 3 ns | 1.47 ns | ss_cold | run 1 |
+| function_typical | 0 bit errors | 0 of 864 bits | tt | run 1 |
+| function_corners | 0 bit errors | 0 at tt, ss_cold, ff_hot and fs_hot; at sf_cold two decks stopped with a time step too small | all | run 1 |
+| read_snm | mean - 3 sigma at least 60 mV | 174.5 mV (30 samples) | fs_hot | run 1 |
+| read_snm, 300 samples | recorded outside CI | 173.6 mV | fs_hot | `make snm300` |
+| bitline_split | sigma(offset / split) at most 1/6 | 0.0151, a split of 66 offset sigmas | sf_cold | run 1 |
+| sleep_current | at most 1.5 uA | 0.98 uA, VDDP resting at 0.05 V and moving 0.13 mV/us | ff_hot | run 1 |
+| sleep_retention | 0 bits lost | 0 | ff_hot | run 1 |
+| wake_time | at most 20 ns | 18.36 ns (t_ready 1.37 ns) | ss_cold | worst deck of the wake search, rerun from a collapsed rail |
+| read_energy | at most 2 pJ | 1.88 pJ | tt | run 1 |
+| write_margin (own row) | mean - 3 sigma above 0 ps | 635 ps (20 samples) | sf_cold | run 1 |
+| model_agreement | within 15% | not built yet | tt | |
+
+The split bench agrees with v(BL) - v(BLB) at SAE in the access bench within 0.4% (697.5 against 695.2 mV at tt, 633.1 against 632.5 mV at ss_cold), from the split bench run by hand without mismatch and `signoff sim` of the access bench.
+
+The first rising edge with CE high must come at least t_wake_setup = 2.5 ns after SLEEP falls. At ss_cold t_ready is 1.37 ns and the CE register leaves clear 0.66 ns after READY, and the wake search found the first working edge 1.72 to 1.88 ns after the release.
+
+Simulation cost is over its budget of 5 s a macro cycle and 200 CPU minutes. The march printed 12.2 to 13.8 CPU seconds a cycle at each corner in run 1, with about 20 simulations sharing 8 cores, and the spec check of run 1 took 70 minutes of wall time. Gear integration at a relative tolerance of 1e-3 with a 0.5 ns step limit, KLU, saving only the outputs and running the three patterns at once were tried; a looser tolerance of 2e-3 or a larger truncation-error tolerance gained only 10 to 17% on a 13-cycle deck.
 
 The model row and every part that is not built yet stand in `signoff/pending`, which CI prints.
 
@@ -67,7 +89,7 @@ Bit b of word w is stored in row w[4:1] and column 2b + w[0].
 
 During the high phase the bitlines precharge and equalise while the predecoders settle. The falling edge opens the word line. A replica word line and a short delay fire the sense enable, the isolation devices cut the latch from the bitlines, and the output latch takes the result. A write drives the selected column through the mux instead and leaves DOUT unchanged. A reset latch set by a delay from the sense enable ends the word line, write drive and sense enable inside the low phase.
 
-SLEEP must rise in a cycle whose rising edge registered CE low. It forces precharge on, turns the mux and isolation devices off, closes the output latches, clamps the word lines and then turns the header off. After SLEEP falls, READY rises once the rail-ready chain on VDDP switches. The WE register leaves clear at READY and the CE register about 0.65 ns later (ss_cold), so an edge that finds CE released also finds WE released. The first rising edge with CE high must come at least t_wake_setup after SLEEP falls.
+SLEEP must rise in a cycle whose rising edge registered CE low. It forces precharge on, turns the mux and isolation devices off, closes the output latches, clamps the word lines and then turns the header off. After SLEEP falls, READY rises once the rail-ready chain on VDDP switches. The WE register leaves clear at READY and the CE register about 0.65 ns later (ss_cold), so an edge that finds CE released also finds WE released. The first rising edge with CE high must come at least t_wake_setup (2.5 ns) after SLEEP falls.
 
 ## Files
 
