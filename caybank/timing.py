@@ -57,8 +57,10 @@ def settle(time, value, start, stop, target, band):
 def access(time, clock, outputs, expected_bits, fall_after, vdd, period):
     """Falling CLK (50%) to the last output within 10% of vdd of its expected level.
 
-    Every output must start the read at the complement of its expected level; a read
-    that never arrives within the period gives the period, so the row fails instead of the run.
+    Every output must start the read at the complement of its expected level. An output that
+    has already left the complement at the falling edge was not read in the low phase, and a read
+    that never arrives within the period did not happen at all; both give the period, so the row
+    fails instead of the run.
     """
     if len(outputs) != len(expected_bits):
         raise TimingError(f"{len(outputs)} outputs against {len(expected_bits)} expected bits")
@@ -72,7 +74,7 @@ def access(time, clock, outputs, expected_bits, fall_after, vdd, period):
         target = vdd if bit else 0.0
         start = float(np.interp(fall, time, output))
         if abs(start - (vdd - target)) > band:
-            raise TimingError(f"an output at {start:.3f} V at the falling edge, not at the complement of {bit}")
+            return period
         arrival = settle(time, output, fall, min(fall + period, time[-1]), target, band)
         if arrival is None:
             return period

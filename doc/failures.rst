@@ -37,3 +37,8 @@ Time step too small in the march at sf_cold
 -------------------------------------------
 
 In the first whole sign-off, two of the three march decks at sf_cold stopped with a time step too small at the same instant, 0.82 ns after the falling edge of the first read, naming the sleep controller's SLEEP inverter output, while the other four corners ran clean. A shorter deck with the same reads at sf_cold ran through, as did the failing deck at a relative tolerance of 1e-4 past the point of failure. Adding a shunt conductance to every node or raising gmin did not help. The receiver's internal stack nodes now carry their local wire capacitance, and a march deck that stops with a time step too small is rerun once at a relative tolerance of 1e-4. The bench prints the number of reruns, and a rerun that fails again fails the bench.
+
+Planted faults that were not caught
+-----------------------------------
+
+In the first whole sign-off neither planted fault was caught. With the access devices widened from 0.2 to 0.7 um the read SNM at fs_hot still came to about 104 mV, above the 60 mV limit, so the fault now types the width as 1.2 um, which leaves about 60 mV nominal and fails at mean minus 3 sigma. With the word-line enable taken from CLK the read happened in the high phase and DOUT already held the expected byte at the falling edge, which the access measurement treated as an error, so the run crashed instead of the row failing. An output that has left the complement before the falling edge now gives the period, 10 ns, like a read that never arrives.

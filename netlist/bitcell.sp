@@ -6,6 +6,6 @@ xpdl q qb vss vss sg13_lv_nmos w=0.55u l=0.13u  $ 2.75 times the access width, f
 xpdr qb q vss vss sg13_lv_nmos w=0.55u l=0.13u  $ 2.75 times the access width, for read stability
 
 * access
-xaxl bl wl q vss sg13_lv_nmos w=0.2u l=0.13u    $ sets the read current, about 25 uA at ss_cold
-xaxr blb wl qb vss sg13_lv_nmos w=0.2u l=0.13u  $ sets the read current, about 25 uA at ss_cold
+xaxl bl wl q vss sg13_lv_nmos w=0.2u l=0.13u    $ sets the read current, 37 uA at ss_cold
+xaxr blb wl qb vss sg13_lv_nmos w=0.2u l=0.13u  $ sets the read current, 37 uA at ss_cold
 .ends bitcell

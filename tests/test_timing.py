@@ -51,10 +51,16 @@ def test_an_output_that_settles_wrong_gives_the_period():
     assert timing.access(time, clock, outputs, [1, 1], 1.0, VDD, PERIOD) == PERIOD
 
 
-def test_an_output_already_at_its_level_fails():
+def test_an_output_already_at_its_level_gives_the_period():
     time, clock, outputs = bench([1.0, 1.0], [1, 0], start_at_complement=False)
-    with pytest.raises(TimingError):
-        timing.access(time, clock, outputs, [1, 0], 1.0, VDD, PERIOD)
+    assert timing.access(time, clock, outputs, [1, 0], 1.0, VDD, PERIOD) == PERIOD
+
+
+def test_one_output_read_before_the_edge_gives_the_period():
+    time, clock, outputs = bench([1.0, 1.0], [1, 0])
+    _, _, early = bench([1.0, 1.0], [1, 0], start_at_complement=False)
+    outputs[1] = early[1]
+    assert timing.access(time, clock, outputs, [1, 0], 1.0, VDD, PERIOD) == PERIOD
 
 
 def test_a_glitch_back_out_of_the_band_counts():
