@@ -36,7 +36,7 @@ The wake bench starts asleep. With SLEEP high from the start the periphery rail 
 Time step too small in the march at sf_cold
 -------------------------------------------
 
-In the first whole sign-off, two of the three march decks at sf_cold stopped with a time step too small at the same instant, 0.82 ns after the falling edge of the first read, naming the sleep controller's SLEEP inverter output, while the other four corners ran clean. A shorter deck with the same reads at sf_cold ran through, as did the failing deck at a relative tolerance of 1e-4 past the point of failure. Adding a shunt conductance to every node or raising gmin did not help. The receiver's internal stack nodes now carry their local wire capacitance, and a march deck that stops with a time step too small is rerun once at a relative tolerance of 1e-4. The bench prints the number of reruns, and a rerun that fails again fails the bench.
+In the first whole sign-off, two of the three march decks at sf_cold stopped with a time step too small at the same instant, 0.82 ns after the falling edge of the first read, naming the sleep controller's SLEEP inverter output, while the other four corners ran clean. A shorter deck with the same reads at sf_cold ran through, as did the failing deck at a relative tolerance of 1e-4 past the point of failure. Adding a shunt conductance to every node or raising gmin did not help. Local wire capacitance on the receiver's internal stack nodes did not help either, and in the second whole sign-off all three decks at sf_cold and one at fs_hot stopped in the same way. A march deck that stops with a time step too small is now rerun once at a relative tolerance of 1e-4, where all four ran through with no bit error. The bench prints the number of reruns, and a rerun that fails again fails the bench. The cause is not found yet.
 
 Planted faults that were not caught
 -----------------------------------

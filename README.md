@@ -26,29 +26,29 @@ caybank is a 32-word by 8-bit clocked SRAM macro for the IHP SG13G2 process, bui
 
 Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout yet) and names the run that made it.
 
-Run 1 is the whole sign-off of commit 7a7bbe9 on a clean clone (`.ci/run`, 2026-12-24). Figures from other runs say so.
+Run 2 is the whole sign-off of commit b0d630b on a clean clone (`.ci/run`, 2026-12-24). Figures from other runs say so.
 
 | Row | Limit | Figure (schematic) | Corner | Run |
 |---|---|---|---|---|
-| read_access | at most 4 ns | 1.47 ns (0.91 tt, 0.65 ff_hot, 1.17 sf_cold, 1.18 fs_hot) | ss_cold | run 1 |
-| read_access_slow (stretch) | at most 3 ns | 1.47 ns | ss_cold | run 1 |
-| function_typical | 0 bit errors | 0 of 864 bits | tt | run 1 |
-| function_corners | 0 bit errors | 0 at tt, ss_cold, ff_hot and fs_hot; at sf_cold two decks stopped with a time step too small | all | run 1 |
-| read_snm | mean - 3 sigma at least 60 mV | 174.5 mV (30 samples) | fs_hot | run 1 |
+| read_access | at most 4 ns | 1.48 ns (0.91 tt, 0.65 ff_hot, 1.17 sf_cold, 1.18 fs_hot) | ss_cold | run 2 |
+| read_access_slow (stretch) | at most 3 ns | 1.48 ns | ss_cold | run 2 |
+| function_typical | 0 bit errors | 0 of 864 bits read | tt | run 2 |
+| function_corners | 0 bit errors | 0 at every corner; at sf_cold all three decks and at fs_hot one stopped with a time step too small and passed on their rerun at a relative tolerance of 1e-4 | all | run 2 |
+| read_snm | mean - 3 sigma at least 60 mV | 174.5 mV (30 samples; 213 to 242 mV at the other corners) | fs_hot | run 2 |
 | read_snm, 300 samples | recorded outside CI | 173.6 mV | fs_hot | `make snm300` |
-| bitline_split | sigma(offset / split) at most 1/6 | 0.0151, a split of 66 offset sigmas | sf_cold | run 1 |
-| sleep_current | at most 1.5 uA | 0.98 uA, VDDP resting at 0.05 V and moving 0.13 mV/us | ff_hot | run 1 |
-| sleep_retention | 0 bits lost | 0 | ff_hot | run 1 |
-| wake_time | at most 20 ns | 18.36 ns (t_ready 1.37 ns) | ss_cold | worst deck of the wake search, rerun from a collapsed rail |
-| read_energy | at most 2 pJ | 1.88 pJ | tt | run 1 |
-| write_margin (own row) | mean - 3 sigma above 0 ps | 635 ps (20 samples) | sf_cold | run 1 |
+| bitline_split | sigma(offset / split) at most 1/6 | 0.0151, a split of 66 offset sigmas | sf_cold | run 2 |
+| sleep_current | at most 1.5 uA | 0.98 uA, VDDP resting at 0.05 V and moving 0.13 mV/us | ff_hot | run 2 |
+| sleep_retention | 0 bits lost | 0 | ff_hot | run 2 |
+| wake_time | at most 20 ns | 18.52 ns (t_ready 1.38 ns) | ss_cold | run 2 |
+| read_energy | at most 2 pJ | 1.88 pJ | tt | run 2 |
+| write_margin (own row) | mean - 3 sigma above 0 ps | 635 ps (20 samples, least 649 ps) | sf_cold | run 2 |
 | model_agreement | within 15% | not built yet | tt | |
 
 The split bench agrees with v(BL) - v(BLB) at SAE in the access bench within 0.4% (697.5 against 695.2 mV at tt, 633.1 against 632.5 mV at ss_cold), from the split bench run by hand without mismatch and `signoff sim` of the access bench.
 
-The first rising edge with CE high must come at least t_wake_setup = 2.5 ns after SLEEP falls. At ss_cold t_ready is 1.37 ns and the CE register leaves clear 0.66 ns after READY, and the wake search found the first working edge 1.72 to 1.88 ns after the release.
+The first rising edge with CE high must come at least t_wake_setup = 2.5 ns after SLEEP falls. At ss_cold t_ready is 1.38 ns and the CE register leaves clear 0.66 ns after READY, and in run 2 the shortest release-to-edge interval at which that edge read correctly was 2.03 ns.
 
-Simulation cost is over its budget of 5 s a macro cycle and 200 CPU minutes. The march printed 12.2 to 13.8 CPU seconds a cycle at each corner in run 1, with about 20 simulations sharing 8 cores, and the spec check of run 1 took 70 minutes of wall time. Gear integration at a relative tolerance of 1e-3 with a 0.5 ns step limit, KLU, saving only the outputs and running the three patterns at once were tried; a looser tolerance of 2e-3 or a larger truncation-error tolerance gained only 10 to 17% on a 13-cycle deck.
+Simulation cost is over its budget of 5 s a macro cycle and 200 CPU minutes. In run 2 the march printed 14.5 CPU seconds a cycle at tt and 13.2 s at ss_cold (one thread a run, with about 20 runs sharing 8 cores), and 38.6 and 21.9 s at sf_cold and fs_hot, where decks were rerun. The whole CI run took 89 minutes of wall time and 574 CPU minutes, 2.9 times the budget: march 377, split 94, access 34, wake 21, sleep 16, energy 15, write 15 and snm 2 CPU minutes (for the plain decks, the wall time of each run under that load). Gear integration at a relative tolerance of 1e-3 with a 0.5 ns step limit, KLU, saving only the outputs and running the three patterns at once were tried. A looser tolerance of 2e-3 or a larger truncation-error tolerance gained only 10 to 17% on a 13-cycle deck, and about 0.2 s of every Newton iteration goes into the PSP evaluation of some 2,900 devices.
 
 The model row and every part that is not built yet stand in `signoff/pending`, which CI prints.
 
