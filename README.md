@@ -24,7 +24,7 @@ caybank is a 32-word by 8-bit clocked SRAM macro for the IHP SG13G2 process, bui
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout yet) and names the run that made it.
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout yet) and names the run that made it. The schematic devices carry junction areas, which the kit's sg13_lv models compute from the width when none is given: in the netlist that runs, the cell pull-down of 0.55 um gets as = ad = 0.187 um2 and ps = pd = 1.78 um (`show` in ngspice at tt).
 
 Run 2 is the whole sign-off of commit b0d630b on a clean clone (`.ci/run`, 2026-12-24). Figures from other runs say so.
 
