@@ -3,7 +3,6 @@
 
 import os
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -45,22 +44,18 @@ def main():
     for name in patterns.PATTERNS:
         operations = operations_of(name)
         initial = patterns.words(patterns.PRELOAD[name])
-        run_folder = folder / name
-        run_folder.mkdir(parents=True, exist_ok=True)
-        runs[name] = (operations, initial, run_folder)
+        runs[name] = (operations, initial, folder / name)
 
     def start(name, solver):
         operations, initial, run_folder = runs[name]
         text = deck.macro_deck(f"caybank march, {name} over {patterns.PRELOAD[name]}", operations, initial,
                                saves, solver=solver, includes=includes,
                                measures=["wrdata march.txt " + " ".join(saves)])
-        (run_folder / "deck.sp").write_text(text)
-        log = open(run_folder / "run.log", "w")
-        return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT)
+        return deck.launch(run_folder, text)
 
     # a deck that stops with a time step too small is rerun once at the tighter tolerance
     running = {name: start(name, "function") for name in runs}
-    reruns = 0
+    rerun = set()
     failed = False
     while running:
         time.sleep(2)
@@ -71,12 +66,12 @@ def main():
             if process.returncode == 0:
                 continue
             log = runs[name][2] / "run.log"
-            if "Timestep too small" in log.read_text() and not (runs[name][2] / "first.log").exists():
+            if "Timestep too small" in log.read_text() and name not in rerun:
                 print(f"march: {name} stopped with a time step too small, rerun at a relative tolerance of 1e-4",
                       file=sys.stderr)
                 log.rename(runs[name][2] / "first.log")
                 running[name] = start(name, "function_tight")
-                reruns += 1
+                rerun.add(name)
             else:
                 print(f"march: ngspice failed on {name}, see {log}", file=sys.stderr)
                 failed = True
@@ -104,7 +99,7 @@ def main():
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"bit_errors = {total}")
     print(f"cpu_s_per_cycle = {seconds / cycles:.2f}")
-    print(f"reruns = {reruns}")
+    print(f"reruns = {len(rerun)}")
     return 0
 
 

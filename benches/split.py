@@ -4,7 +4,6 @@ amplifier's offset from a staircase of input steps; prints their ratio for one m
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -64,30 +63,22 @@ def offset_deck(includes):
         start = index * STEP_NS
         sense.set(start + SENSE_NS, 1)
         sense.set(start + SENSE_NS + 1.0, 0)
-    lines += column.driven("sae", sense)
+    lines += deck.driver("sae", sense)
     lines += ["vpreb preb 0 {vdd}", "vysel0 ysel0 0 {vdd}", "vysel1 ysel1 0 0", "vwen wen 0 0",
               "vdin din 0 0", "vforce force 0 0", ""]
     lines += [".ic v(xslice.q)=0 v(xslice.qb)={vdd}", "",
               ".options method=gear reltol=1e-4 klu",
-              f".tran 0.05n {len(steps_mv()) * STEP_NS:.3f}n", "",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(xslice.sa) v(xslice.sab)", "run", "wrdata offset.txt v(xslice.sa) v(xslice.sab)",
-              ".endc", ".end"]
+              f".tran 0.05n {len(steps_mv()) * STEP_NS:.3f}n", ""]
+    lines += deck.control(["v(xslice.sa)", "v(xslice.sab)"])
+    lines += ["wrdata offset.txt v(xslice.sa) v(xslice.sab)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     includes = deck.command_includes()
-    runs = []
-    for name, text in (("read", read_deck(includes)), ("offset", offset_deck(includes))):
-        run_folder = folder / name
-        run_folder.mkdir(parents=True, exist_ok=True)
-        (run_folder / "deck.sp").write_text(text)
-        log = open(run_folder / "run.log", "w")
-        runs.append((subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run_folder, stdout=log,
-                                      stderr=subprocess.STDOUT), run_folder))
-    if any(process.wait() != 0 for process, _ in runs):
+    runs = [deck.launch(folder / "read", read_deck(includes)), deck.launch(folder / "offset", offset_deck(includes))]
+    if any(process.wait() != 0 for process in runs):
         print(f"split: ngspice failed, see the run.log files under {folder}", file=sys.stderr)
         return 1
 

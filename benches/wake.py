@@ -10,7 +10,6 @@ READY is low.
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -52,7 +51,7 @@ def sequence(first):
     return [asleep_write, first, ("read", WORD), ("idle",)]
 
 
-def write_deck(folder, interval, first, solver):
+def write_deck(interval, first, solver):
     operations = sequence(first)
     edge = deck.starts(operations)[1]
     release = edge - interval
@@ -66,19 +65,15 @@ def write_deck(folder, interval, first, solver):
         + ["* the periphery rail starts collapsed, which also gives the operating point a defined start",
            ".ic v(xmacro.vddp)=0", ""],
         measures=["wrdata wake.txt " + " ".join(saves)])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    return operations, release, edge
+    return text, operations, release, edge
 
 
 def run_all(jobs):
     """Runs (folder, interval, first, solver) decks at once; returns their results in order."""
     started = []
     for folder, interval, first, solver in jobs:
-        operations, release, edge = write_deck(folder, interval, first, solver)
-        log = open(folder / "run.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        started.append((process, folder, operations, release, edge))
+        text, operations, release, edge = write_deck(interval, first, solver)
+        started.append((deck.launch(folder, text), folder, operations, release, edge))
     results = []
     for process, folder, operations, release, edge in started:
         if process.wait() != 0:

@@ -4,7 +4,6 @@ line, and prints the smaller time by which the cell flipped before its word line
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,11 +21,9 @@ def main():
     saves = ["v(vdd)", f"v(wl{column.SELECTED_ROW})", f"v({CELL}.q)", f"v({CELL}.qb)"]
     text = column.column_deck("caybank write margin, 1 then 0 into one cell", deck.command_includes(),
                               [("write", 1), ("write", 0)], 0, 1, saves, "write.txt")
-    (folder / "deck.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        if subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
-            print(f"write: ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
-            return 1
+    if deck.launch(folder, text).wait() != 0:
+        print(f"write: ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
+        return 1
 
     try:
         table = waves.read(folder / "write.txt")

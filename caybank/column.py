@@ -11,11 +11,6 @@ WORDLINE_WIRE_FF = 4.5
 PINS = ("clk", "ce", "we", "addr0", "addr1", "addr2", "addr3", "addr4", "din", "sleep")
 
 
-def driven(name, wave):
-    return [f"v{name}_src {name}_src 0 pwl({wave.pwl('{vdd}')})",
-            f"xdrive_{name} {name} {name}_src vbench 0 sg13g2_buf_4"]
-
-
 def circuit():
     lines = ["xsleep sleep vddp ready clamp force vdd 0 sleep_ctrl",
              "xcontrol clk ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp 0 control"]
@@ -55,7 +50,7 @@ def pins(operations):
         waves["clk"].set(edge + deck.PERIOD_NS / 2 - deck.EDGE_NS / 2, 0)
     lines = []
     for name, wave in waves.items():
-        lines += driven(name, wave)
+        lines += deck.driver(name, wave)
     return lines + [""]
 
 
@@ -73,7 +68,6 @@ def column_deck(title, includes, operations, selected, others, saves, output, st
         lines.append(f".ic v(xr{SELECTED_ROW}c{column}.q)={{vdd}} v(xr{SELECTED_ROW}c{column}.qb)=0")
     if stop is None:
         stop = deck.START_NS + len(operations) * deck.PERIOD_NS
-    lines += ["", ".options method=gear reltol=1e-4 klu", f".tran 0.05n {stop:.3f}n", "",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(saves), "run", f"wrdata {output} " + " ".join(saves), ".endc", ".end"]
+    lines += ["", ".options method=gear reltol=1e-4 klu", f".tran 0.05n {stop:.3f}n", ""] + deck.control(saves)
+    lines += [f"wrdata {output} " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -6,6 +6,7 @@ presented at the pins while the macro must ignore it.
 """
 
 import os
+import subprocess
 from pathlib import Path
 
 from caybank import patterns
@@ -21,7 +22,6 @@ START_NS = 3.0
 # blocks above the listed cells, which a command bench includes from the project itself
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = [str(ROOT / "netlist" / name) for name in ("array.sp", "row_decoder.sp", "control.sp", "caybank.sp")]
-
 
 
 def command_includes():
@@ -138,11 +138,16 @@ def preload(words, prefix="xmacro.xarray"):
     return lines
 
 
+def driver(name, wave):
+    """An ideal PWL into a kit buffer on the bench supply, driving the node of that name."""
+    return [f"v{name}_src {name}_src 0 pwl({wave.pwl('{vdd}')})",
+            f"xdrive_{name} {name} {name}_src vbench 0 sg13g2_buf_4"]
+
+
 def pin_drivers(waves):
     lines = ["* pin drivers: an ideal pwl into a kit buffer on the bench supply"]
     for name in PINS:
-        lines.append(f"v{name}_src {name}_src 0 pwl({waves[name].pwl('{vdd}')})")
-        lines.append(f"xdrive_{name} {name} {name}_src vbench 0 sg13g2_buf_4")
+        lines += driver(name, waves[name])
     return lines
 
 
@@ -174,9 +179,21 @@ def macro_deck(title, operations, words, saves, measures=(), sleep_edges=(), ini
     lines += pin_drivers(waves) + [""] + output_loads() + [""]
     lines += ["* pattern in the cells"] + preload(words) + [""]
     lines += list(extra)
-    lines += [options, f".tran {step}n {stop:.3f}n", "",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(saves), "run"]
+    lines += [options, f".tran {step}n {stop:.3f}n", ""] + control(saves)
     lines += list(measures)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def control(saves):
+    """Start of the control block: one thread, and only the saved vectors, written with their names."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "save " + " ".join(saves), "run"]
+
+
+def launch(folder, text):
+    """Writes a deck into its own run folder and starts ngspice on it, logging to run.log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
