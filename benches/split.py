@@ -40,7 +40,8 @@ def offset_deck(includes):
     lines = ["caybank sense amplifier offset, staircase of input steps"]
     lines += [f".include {path}" for path in includes]
     lines += ["", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "",
-              "xslice bl0 bl1 blb0 blb1 preb ysel0 ysel1 sae wen din force dout vdd vdd 0 sense_slice",
+              "xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
+              "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout vdd vdd 0 sense_slice",
               "xload q qn sae dout vbench vbench 0 sg13g2_dfrbp_1", ""]
 
     # each step: precharge level, then the difference, as a read develops it, then sense enable

@@ -17,10 +17,11 @@ def circuit():
     lines += [f"xra{bit} addr{bit} clk 0 ra{bit} vddp 0 dff" for bit in range(1, 5)]
     lines += ["xrd din clk 0 rd vddp 0 dff",
               "xrow ra1 ra2 ra3 ra4 wlen clamp " + " ".join(f"wl{row}" for row in range(ROWS)) + " vdd vddp 0 row_decoder",
-              "xslice bl0 bl1 blb0 blb1 preb ysel0 ysel1 sae wen rd force dout vdd vddp 0 sense_slice",
+              "xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
+              "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd dout vdd vddp 0 sense_slice",
               "xload q qn clk dout vbench vbench 0 sg13g2_dfrbp_1", ""]
     lines.append("* the other seven slices load the control lines as in the macro, their bitlines held at the supply")
-    lines += [f"xslice{index} vdd vdd vdd vdd preb ysel0 ysel1 sae wen rd force dout{index} vdd vddp 0 sense_slice"
+    lines += [f"xslice{index} vdd vdd vdd vdd pg ys0 ysb0 ys1 ysb1 iso le sae wen rd dout{index} vdd vddp 0 sense_slice"
               for index in range(1, 8)]
     lines.append("")
     lines.append("* both columns of the slice, every row")
@@ -33,7 +34,15 @@ def circuit():
     lines += [f"cwbl{column} bl{column} 0 {BITLINE_WIRE_FF}f" for column in (0, 1)]
     lines += [f"cwblb{column} blb{column} 0 {BITLINE_WIRE_FF}f" for column in (0, 1)]
     lines += [f"cwwl{row} wl{row} 0 {WORDLINE_WIRE_FF}f" for row in range(ROWS)]
+    lines.append("* the control lines' wire loads of the macro")
+    lines += macro_wire_loads()
     return lines + [""]
+
+
+def macro_wire_loads():
+    """The wire capacitors of the macro's top level, which name the same nets as a column deck."""
+    text = (deck.ROOT / "netlist" / "caybank.sp").read_text()
+    return [line.split("$")[0].strip().replace(" vss ", " 0 ") for line in text.splitlines() if line.startswith("cw")]
 
 
 def pins(operations):

@@ -28,25 +28,33 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdd vss array
 
-* sense slices
-xslice0 bl0 bl1 blb0 blb1 preb ysel0 ysel1 sae wen rd0 force dout0 vdd vddp vss sense_slice
-xslice1 bl2 bl3 blb2 blb3 preb ysel0 ysel1 sae wen rd1 force dout1 vdd vddp vss sense_slice
-xslice2 bl4 bl5 blb4 blb5 preb ysel0 ysel1 sae wen rd2 force dout2 vdd vddp vss sense_slice
-xslice3 bl6 bl7 blb6 blb7 preb ysel0 ysel1 sae wen rd3 force dout3 vdd vddp vss sense_slice
-xslice4 bl8 bl9 blb8 blb9 preb ysel0 ysel1 sae wen rd4 force dout4 vdd vddp vss sense_slice
-xslice5 bl10 bl11 blb10 blb11 preb ysel0 ysel1 sae wen rd5 force dout5 vdd vddp vss sense_slice
-xslice6 bl12 bl13 blb12 blb13 preb ysel0 ysel1 sae wen rd6 force dout6 vdd vddp vss sense_slice
-xslice7 bl14 bl15 blb14 blb15 preb ysel0 ysel1 sae wen rd7 force dout7 vdd vddp vss sense_slice
+* sense slices and their forced control gates
+xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd vss slice_drive
+xslice0 bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd0 dout0 vdd vddp vss sense_slice
+xslice1 bl2 bl3 blb2 blb3 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd1 dout1 vdd vddp vss sense_slice
+xslice2 bl4 bl5 blb4 blb5 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd2 dout2 vdd vddp vss sense_slice
+xslice3 bl6 bl7 blb6 blb7 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd3 dout3 vdd vddp vss sense_slice
+xslice4 bl8 bl9 blb8 blb9 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd4 dout4 vdd vddp vss sense_slice
+xslice5 bl10 bl11 blb10 blb11 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd5 dout5 vdd vddp vss sense_slice
+xslice6 bl12 bl13 blb12 blb13 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd6 dout6 vdd vddp vss sense_slice
+xslice7 bl14 bl15 blb14 blb15 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd7 dout7 vdd vddp vss sense_slice
 
 * wire loads, for slices at a 3.8 um pitch and a decoder 30 um tall
 cwclk clk vss 12f      $ 80 um of metal2 to 15 registers and control
-cwpreb preb vss 5f     $ 32 um along the slices
-cwysel0 ysel0 vss 5f   $ 32 um along the slices
-cwysel1 ysel1 vss 5f   $ 32 um along the slices
+cwpreb preb vss 2f     $ 10 um to the slice drivers
+cwysel0 ysel0 vss 2f   $ 10 um to the slice drivers
+cwysel1 ysel1 vss 2f   $ 10 um to the slice drivers
+cwpg pg vss 5f         $ 32 um along the slices
+cwys0 ys0 vss 5f       $ 32 um along the slices
+cwysb0 ysb0 vss 5f     $ 32 um along the slices
+cwys1 ys1 vss 5f       $ 32 um along the slices
+cwysb1 ysb1 vss 5f     $ 32 um along the slices
+cwiso iso vss 5f       $ 32 um along the slices
+cwle le vss 5f         $ 32 um along the slices
 cwsae sae vss 5f       $ 32 um along the slices
 cwwen wen vss 5f       $ 32 um along the slices
 cwwlen wlen vss 5f     $ 30 um up the word-line drivers
 cwclamp clamp vss 5f   $ 30 um up the word-line clamps
-cwforce force vss 6f   $ 40 um from the sleep controller along the slices
+cwforce force vss 3f   $ 20 um from the sleep controller to the slice drivers
 cwready ready vss 3f   $ 20 um to control
 .ends caybank

@@ -1,49 +1,4 @@
-.subckt sense_slice bl0 bl1 blb0 blb1 preb ysel0 ysel1 sae wen din force dout vdd vddp vss
-
-* forced gates on vdd
-* every control from vddp enters a nor with force, so a collapsed periphery leaves precharge on,
-* the mux and isolation off and the output latch closed
-xprn pre preb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xprp pre preb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xpgp1 pgx pre vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xpgp2 pg force pgx vdd sg13_lv_pmos w=0.8u l=0.13u        $ six precharge gates, 4 fF, sized for energy, not speed
-xpgn1 pg pre vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpgn2 pg force vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-xy0n ysn0 ysel0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xy0p ysn0 ysel0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xy0a ysx0 ysn0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xy0b ys0 force ysx0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xy0c ys0 ysn0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xy0d ys0 force vss vss sg13_lv_nmos w=0.3u l=0.13u
-xy0e ysb0 ys0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xy0f ysb0 ys0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-
-xy1n ysn1 ysel1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xy1p ysn1 ysel1 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xy1a ysx1 ysn1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xy1b ys1 force ysx1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xy1c ys1 ysn1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xy1d ys1 force vss vss sg13_lv_nmos w=0.3u l=0.13u
-xy1e ysb1 ys1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xy1f ysb1 ys1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-
-* isolation opens only after the output latch has closed
-xi1 ix1 sae vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xi2 ix2 le ix1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xi3 isn force ix2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xi4 isn sae vss vss sg13_lv_nmos w=0.6u l=0.13u          $ fast cut when sense enable rises
-xi5 isn le vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi6 isn force vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi7 iso isn vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi8 iso isn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-
-xl1n saen sae vss vss sg13_lv_nmos w=0.3u l=0.13u
-xl1p saen sae vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xl2a lex saen vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xl2b le force lex vdd sg13_lv_pmos w=0.8u l=0.13u
-xl2c le saen vss vss sg13_lv_nmos w=0.3u l=0.13u
-xl2d le force vss vss sg13_lv_nmos w=0.3u l=0.13u
+.subckt sense_slice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout vdd vddp vss
 
 * precharge and equalise, both columns
 xp0a bl0 pg vdd vdd sg13_lv_pmos w=0.5u l=0.13u           $ 27 fF back from 0 V well inside the high phase
