@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""March bench: one macro deck a pattern, run at once, and the summed bit errors of their read-back."""
+"""March bench: one macro deck a pattern, run one after another, and the summed bit errors of their read-back."""
 
 import os
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from caybank import deck, patterns, readback, waves  # noqa: E402
 from caybank.patterns import BITS, WORDS  # noqa: E402
+
+# the end-of-phase sequences run once a corner, after the last pattern
+EDGE_PATTERN = "walking_one"
 
 
 def edge_sequences(memory):
@@ -27,12 +29,20 @@ def edge_sequences(memory):
 
 def operations_of(name):
     words = patterns.words(name)
-    operations = [("idle",)]
-    operations += [("write", word, words[word]) for word in range(WORDS)]
+    operations = [("write", word, words[word]) for word in range(WORDS)]
     operations += [("read", word) for word in range(WORDS)]
-    operations += edge_sequences(words)
-    operations += [("idle",)]
+    if name == EDGE_PATTERN:
+        operations += edge_sequences(words)
     return operations
+
+
+def bit_errors(table, initial, operations):
+    expected = readback.expected_reads(initial, operations)
+    moments = table["time"] * 1e9
+    vdd = float(np.median(table["v(vdd)"]))
+    sampled = [[float(np.interp(at, moments, table[f"v(dout{bit})"])) for bit in range(BITS)]
+               for at in deck.sample_times(operations)]
+    return readback.bit_errors(expected, sampled, vdd), len(expected)
 
 
 def main():
@@ -40,66 +50,28 @@ def main():
     includes = deck.command_includes()
     saves = ["v(vdd)"] + [f"v({name})" for name in deck.OUTPUTS]
 
-    runs = {}
+    total = 0
+    cycles = 0
     for name in patterns.PATTERNS:
         operations = operations_of(name)
         initial = patterns.words(patterns.PRELOAD[name])
-        runs[name] = (operations, initial, folder / name)
-
-    def start(name, solver):
-        operations, initial, run_folder = runs[name]
         text = deck.macro_deck(f"caybank march, {name} over {patterns.PRELOAD[name]}", operations, initial,
-                               saves, solver=solver, includes=includes,
+                               saves, solver="function", includes=includes,
                                measures=["wrdata march.txt " + " ".join(saves)])
-        return deck.launch(run_folder, text)
-
-    # a deck that stops with a time step too small is rerun once at the tighter tolerance
-    running = {name: start(name, "function") for name in runs}
-    rerun = set()
-    failed = False
-    while running:
-        time.sleep(2)
-        for name, process in list(running.items()):
-            if process.poll() is None:
-                continue
-            del running[name]
-            if process.returncode == 0:
-                continue
-            log = runs[name][2] / "run.log"
-            if "Timestep too small" in log.read_text() and name not in rerun:
-                print(f"march: {name} stopped with a time step too small, rerun at a relative tolerance of 1e-4",
-                      file=sys.stderr)
-                log.rename(runs[name][2] / "first.log")
-                running[name] = start(name, "function_tight")
-                rerun.add(name)
-            else:
-                print(f"march: ngspice failed on {name}, see {log}", file=sys.stderr)
-                failed = True
-    if failed:
-        return 1
-
-    total = 0
-    cycles = 0
-    for name, (operations, initial, run_folder) in runs.items():
         try:
-            table = waves.read(run_folder / "march.txt")
-            expected = readback.expected_reads(initial, operations)
-            moments = table["time"] * 1e9
-            vdd = float(np.median(table["v(vdd)"]))
-            sampled = [[float(np.interp(at, moments, table[f"v(dout{bit})"])) for bit in range(BITS)]
-                       for at in deck.sample_times(operations)]
-            errors = readback.bit_errors(expected, sampled, vdd)
-        except (waves.WaveError, readback.SequenceError, KeyError) as error:
+            deck.run(folder / name, text)
+            errors, reads = bit_errors(waves.read(folder / name / "march.txt"), initial, operations)
+        except (deck.SimulationError, waves.WaveError, readback.SequenceError, KeyError) as error:
             print(f"march: {name}: {error}", file=sys.stderr)
             return 1
-        print(f"march: {name}: {errors} bit errors in {len(expected)} reads", file=sys.stderr)
+        print(f"march: {name}: {errors} bit errors in {reads} reads", file=sys.stderr)
         total += errors
         cycles += len(operations)
 
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"bit_errors = {total}")
+    print(f"cycles = {cycles}")
     print(f"cpu_s_per_cycle = {seconds / cycles:.2f}")
-    print(f"reruns = {len(rerun)}")
     return 0
 
 

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
-"""Wake bench: searches the release-to-edge interval from a collapsed VDDP and times the first correct read.
+"""Wake bench: release runs from a collapsed VDDP that present accesses around the first edges, and at
+the search corner the least release-to-edge interval and the first correct read after the worst release.
 
-Every run starts asleep (an operating point with SLEEP high), with DOUT holding the complement of the
-word that is read. The search presents a read at the first edge after the release and again at the
-next one: below the least interval the first read is a no-operation. The phase runs present a write of
-complementary data at the first edge and a read at the next, and check that nothing is written while
-READY is low.
+Every run starts asleep with VDDP at 0 V and DOUT holding the complement of the word that is read, and
+fails unless VDDP is still below 0.1 V at the release.
 """
 
+import argparse
 import os
 import resource
 import sys
@@ -22,13 +21,16 @@ from caybank.patterns import BITS, ROWS  # noqa: E402
 
 WORD = 29
 DATA = 0xA5
-PHASES_BEFORE_EDGE = [0.2, 0.5, 1.0]
-JUST_AFTER_EDGE = 0.1
-SEARCH_LOW, SEARCH_HIGH = 0.0, deck.PERIOD_NS
-SEARCH_ROUNDS = 3
-SEARCH_WIDTH = 3
-# a word line counts as raised above 0.1 V
-WORDLINE_LIMIT = 0.1
+PHASES_BEFORE_EDGE = [0.2, 0.5, 1.0, deck.PERIOD_NS - 0.1]
+# a release this long before the first edge must leave time for a full access
+SEARCH_HIGH_NS = 9.5
+BISECTIONS = 6
+WORDLINE_LIMIT_V = 0.1
+VDDP_COLLAPSED_V = 0.1
+
+
+class WakeError(RuntimeError):
+    pass
 
 
 def base_words():
@@ -37,137 +39,166 @@ def base_words():
     return words
 
 
-def dout_ic(value):
-    lines = []
-    for bit in range(BITS):
-        level = (value >> bit) & 1
-        lines.append(f".ic v(xmacro.xslice{bit}.q)={{{level}*vdd}} v(xmacro.xslice{bit}.qb)={{{1 - level}*vdd}}")
-    return lines
-
-
-def sequence(first):
-    """Edge 0 at START_NS is asleep, edge 1 is the first after the release."""
-    asleep_write = ("asleep", WORD, DATA ^ 0xFF, True)
-    return [asleep_write, first, ("read", WORD), ("idle",)]
-
-
-def write_deck(interval, first, solver):
-    operations = sequence(first)
-    edge = deck.starts(operations)[1]
+def run(folder, interval, first, reads_after, solver="function"):
+    """One release run: SLEEP falls `interval` before the first edge, which presents `first`; the
+    word is read at each of the next `reads_after` edges. Every run drives its pins through resistors,
+    so the search and its timed run see the same edges."""
+    operations = [("asleep", WORD, DATA ^ 0xFF, True), first] + [("read", WORD)] * reads_after
+    times = deck.starts(operations)
+    edge, stop = times[1], times[-1] + 0.1
     release = edge - interval
-    saves = ["v(vdd)", "v(xmacro.ready)"] + [f"v(dout{bit})" for bit in range(BITS)]
-    saves += [f"v(xmacro.wl{row})" for row in range(ROWS)]
+    saves = ["v(vdd)", "v(xmacro.ready)", "v(xmacro.vddp)", "v(xmacro.xcontrol.clrce)"]
+    saves += [f"v(dout{bit})" for bit in range(BITS)] + [f"v(xmacro.wl{row})" for row in range(ROWS)]
+    cells = deck.macro_cells(base_words())
     text = deck.macro_deck(
         f"caybank wake, release {interval:.3f} ns before an edge", operations, base_words(), saves,
-        initial_sleep=1, sleep_edges=[(release, 0)], solver=solver,
-        includes=deck.command_includes(),
-        extra=["* dout holds the complement of the word that is read"] + dout_ic(DATA ^ 0xFF)
-        + ["* the periphery rail starts collapsed, which also gives the operating point a defined start",
-           ".ic v(xmacro.vddp)=0", ""],
-        measures=["wrdata wake.txt " + " ".join(saves)])
-    return text, operations, release, edge
+        initial_sleep=1, sleep_edges=[(release, 0)], solver=solver, includes=deck.command_includes(),
+        buffered_pins=False,
+        stop_ns=stop, dout=DATA ^ 0xFF,
+        measures=["wrdata wake.txt " + " ".join(saves)] + deck.cell_state_lines(cells, stop - 1.0, stop - 0.1))
+    deck.run(folder, text)
 
-
-def run_all(jobs):
-    """Runs (folder, interval, first, solver) decks at once; returns their results in order."""
-    started = []
-    for folder, interval, first, solver in jobs:
-        text, operations, release, edge = write_deck(interval, first, solver)
-        started.append((deck.launch(folder, text), folder, operations, release, edge))
-    results = []
-    for process, folder, operations, release, edge in started:
-        if process.wait() != 0:
-            raise RuntimeError(f"ngspice failed, see {folder / 'run.log'}")
-        results.append(evaluate(waves.read(folder / "wake.txt"), operations, release, edge))
-    return results
-
-
-def evaluate(table, operations, release, edge):
+    table = waves.read(folder / "wake.txt")
     time = table["time"] * 1e9
     vdd = float(np.median(table["v(vdd)"]))
-    outputs = [table[f"v(dout{bit})"] for bit in range(BITS)]
-    bits = [(DATA >> bit) & 1 for bit in range(BITS)]
-
+    vddp = float(np.interp(release, time, table["v(xmacro.vddp)"]))
+    if vddp > VDDP_COLLAPSED_V:
+        raise WakeError(f"{folder.name}: VDDP was {vddp:.3f} V at the release, not collapsed")
     ready = timing.crossing(time, table["v(xmacro.ready)"], vdd / 2, release, rising=True)
     if ready is None:
-        raise RuntimeError(f"READY never rose after the release at {release:.3f} ns")
+        raise WakeError(f"{folder.name}: READY never rose after the release at {release:.3f} ns")
+    released = timing.crossing(time, table["v(xmacro.xcontrol.clrce)"], vdd / 2, ready, rising=False)
     before = time < ready
-    wordline_peak = max(float(table[f"v(xmacro.wl{row})"][before].max()) for row in range(ROWS))
-
-    # the first edge's read either gives the data in its own low phase or not at all
-    band = 0.1 * vdd
-    valid_first = all(abs(float(np.interp(edge + deck.PERIOD_NS - 0.2, time, output)) - vdd * bit) <= band
-                      for output, bit in zip(outputs, bits))
-    settled = [timing.settle(time, output, release, time[-1], vdd * bit, band) for output, bit in zip(outputs, bits)]
-    last_read = [float(np.interp(at, time, output)) for at in deck.sample_times(operations)[-1:] for output in outputs]
+    peak = max(float(table[f"v(xmacro.wl{row})"][before].max()) for row in range(ROWS))
+    outputs = [table[f"v(dout{bit})"] for bit in range(BITS)]
+    reads = [readback.bits_from_levels([float(np.interp(moment, time, output)) for output in outputs], vdd)
+             for moment in deck.sample_times(operations)]
     return {
-        "ready": ready, "release": release, "edge": edge, "wordline_peak": wordline_peak,
-        "first_worked": valid_first, "settled": settled, "last_read": last_read, "vdd": vdd,
+        "release": release, "edge": edge, "ready": ready, "ce_released": released, "wordline_peak": peak,
+        "states": deck.cell_states((folder / "run.log").read_text()), "reads": reads, "vdd": vdd,
+        "time": time, "outputs": outputs, "first_read": reads[0] if first[0] == "read" else None,
     }
 
 
-def main():
+def bits(value):
+    return [(value >> bit) & 1 for bit in range(BITS)]
+
+
+def array_after(result, allowed_words):
+    """The allowed content that the array holds at the end, or None."""
+    for words in allowed_words:
+        if not deck.changed_cells(result["states"], words):
+            return words
+    return None
+
+
+def phase_run(folder, interval, write_forbidden):
+    """A write of complementary data at the first edge, the word read at the next. Returns the counts
+    of spurious events and of wrong accesses."""
+    result = run(folder, interval, ("write", WORD, DATA ^ 0xFF), 1)
+    spurious, wrong = 0, 0
+    if result["wordline_peak"] > WORDLINE_LIMIT_V:
+        print(f"wake: a word line reached {result['wordline_peak']:.3f} V before READY, release "
+              f"{interval:.3f} ns before an edge", file=sys.stderr)
+        spurious += 1
+    kept = base_words()
+    written = list(kept)
+    written[WORD] = DATA ^ 0xFF
+    # the write may take effect only where READY rose before its edge; it must then be whole
+    allowed = [kept] if write_forbidden(result) else [kept, written]
+    content = array_after(result, allowed)
+    if content is None:
+        changed = deck.changed_cells(result["states"], kept)
+        print(f"wake: {len(changed)} cells changed illegally, release {interval:.3f} ns before an edge "
+              f"({', '.join(changed[:4])})", file=sys.stderr)
+        spurious += 1
+    elif result["reads"][-1] != bits(content[WORD]):
+        print(f"wake: the read after the release {interval:.3f} ns before an edge gave {result['reads'][-1]}",
+              file=sys.stderr)
+        wrong += 1
+    return spurious, wrong, content
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="wake bench")
+    parser.add_argument("--search-corner", required=True, help="corner at which the wake time is searched")
+    arguments = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        print("wake: SIGNOFF_CORNER is not set", file=sys.stderr)
+        return 1
+
+    spurious, wrong = 0, 0
+    figures = {}
     try:
-        # phase runs: a write of complementary data at the first edge, the word read at the next
-        phases = PHASES_BEFORE_EDGE + [deck.PERIOD_NS - JUST_AFTER_EDGE]
-        first_write = ("write", WORD, DATA ^ 0xFF)
-        jobs = [(folder / f"phase_{interval:.3f}", interval, first_write, "function") for interval in phases]
-        spurious = 0
-        for interval, result in zip(phases, run_all(jobs)):
-            if result["wordline_peak"] > WORDLINE_LIMIT:
-                print(f"wake: a word line reached {result['wordline_peak']:.3f} V before READY, "
-                      f"release {interval:.3f} ns before an edge", file=sys.stderr)
-                spurious += 1
-            written = readback.bits_from_levels(result["last_read"], result["vdd"])
-            kept = [(DATA >> bit) & 1 for bit in range(BITS)]
-            flipped = [(DATA >> bit) & 1 ^ 1 for bit in range(BITS)]
-            # the write may only take effect where READY came before its edge
-            allowed = [kept] + ([flipped] if result["ready"] < result["edge"] else [])
-            if written not in allowed:
-                print(f"wake: word {WORD} read {written} after a release {interval:.3f} ns before an edge",
-                      file=sys.stderr)
-                spurious += 1
+        for interval in PHASES_BEFORE_EDGE:
+            counts = phase_run(folder / f"phase_{interval:.3f}", interval,
+                               lambda result: result["ready"] > result["edge"])
+            spurious += counts[0]
+            wrong += counts[1]
 
-        # search: the least interval at which the first edge's read works
-        low, high = SEARCH_LOW, SEARCH_HIGH
-        worst = None
-        for round_number in range(SEARCH_ROUNDS):
-            step = (high - low) / (SEARCH_WIDTH + 1)
-            intervals = [low + step * (index + 1) for index in range(SEARCH_WIDTH)]
-            jobs = [(folder / f"search_{round_number}_{index}", interval, ("read", WORD), "function")
-                    for index, interval in enumerate(intervals)]
-            results = run_all(jobs)
-            for interval, result in zip(intervals, results):
-                if result["wordline_peak"] > WORDLINE_LIMIT:
-                    spurious += 1
-            working = [interval for interval, result in zip(intervals, results) if result["first_worked"]]
-            failing = [interval for interval, result in zip(intervals, results) if not result["first_worked"]]
-            if failing:
-                low = max(failing)
-                worst = low
-            if working:
-                high = min(working)
-        if worst is None:
-            worst = low
-
-        # time the first correct read from the latest failing interval with the timing solver
-        (result,) = run_all([(folder / "worst", worst, ("read", WORD), "timing")])
-    except (RuntimeError, waves.WaveError, timing.TimingError, readback.SequenceError, KeyError) as error:
+        if corner == arguments.search_corner:
+            figures, counts = search(folder)
+            spurious += counts[0]
+            wrong += counts[1]
+    except (deck.SimulationError, WakeError, waves.WaveError, timing.TimingError, readback.SequenceError,
+            KeyError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
-    if any(settle is None for settle in result["settled"]):
-        wake = deck.PERIOD_NS * 3
-    else:
-        wake = max(result["settled"]) - result["release"]
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"t_wake_ns = {wake:.4f}")
-    print(f"least_interval_ns = {high:.4f}")
-    print(f"t_ready_ns = {result['ready'] - result['release']:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     print(f"spurious = {spurious}")
-    print(f"cpu_s = {seconds:.0f}")
+    print(f"access_errors = {wrong}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0
+
+
+def search(folder):
+    """Bisection of the least interval at which the first edge's read works, the first correct read
+    after a release just inside it, and a write presented at the least interval."""
+    def first_works(result):
+        return result["first_read"] == bits(DATA)
+
+    spurious = 0
+    low, high = 0.0, SEARCH_HIGH_NS
+    if not first_works(run(folder / "search_high", high, ("read", WORD), 0)):
+        raise WakeError(f"the first read fails even {high} ns after the release")
+    for step in range(BISECTIONS):
+        middle = (low + high) / 2
+        result = run(folder / f"search_{step}", middle, ("read", WORD), 0)
+        if result["wordline_peak"] > WORDLINE_LIMIT_V:
+            spurious += 1
+        if first_works(result):
+            high = middle
+        else:
+            low = middle
+
+    # the worst release is just too late for the first edge, so the figure is the first correct read
+    # of a failing run, counted from the boundary
+    result = run(folder / "worst", low, ("read", WORD), 1, solver="timing")
+    if first_works(result):
+        raise WakeError(f"the final run's first read worked, {low:.3f} ns before the edge")
+    settled = [timing.settle(result["time"], output, result["edge"], result["time"][-1], result["vdd"] * bit,
+                             0.1 * result["vdd"]) for output, bit in zip(result["outputs"], bits(DATA))]
+    if any(moment is None for moment in settled):
+        wake = 3 * deck.PERIOD_NS
+    else:
+        wake = max(settled) - result["edge"] + high
+    if result["ce_released"] is None:
+        raise WakeError("the CE clear never released after READY")
+    figures = {
+        "t_wake_ns": wake, "least_interval_ns": high,
+        "t_ready_ns": result["ready"] - result["release"], "t_ce_ns": result["ce_released"] - result["ready"],
+    }
+
+    # an edge inside t_ce drops a write silently, so a write at the least interval must land whole
+    counts = phase_run(folder / "least_write", high, lambda result: False)
+    kept_word = counts[2] is not None and counts[2][WORD] == DATA
+    if kept_word:
+        print(f"wake: the write at the least interval, {high:.3f} ns, was dropped", file=sys.stderr)
+    return figures, (spurious + counts[0], counts[1] + int(kept_word))
 
 
 if __name__ == "__main__":

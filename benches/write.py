@@ -21,11 +21,8 @@ def main():
     saves = ["v(vdd)", f"v(wl{column.SELECTED_ROW})", f"v({CELL}.q)", f"v({CELL}.qb)"]
     text = column.column_deck("caybank write margin, 1 then 0 into one cell", deck.command_includes(),
                               [("write", 1), ("write", 0)], 0, 1, saves, "write.txt")
-    if deck.launch(folder, text).wait() != 0:
-        print(f"write: ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
-        return 1
-
     try:
+        deck.run(folder, text)
         table = waves.read(folder / "write.txt")
         time = table["time"] * 1e9
         vdd = float(np.median(table["v(vdd)"]))
@@ -34,7 +31,7 @@ def main():
             edge = deck.START_NS + index * deck.PERIOD_NS
             margins.append(write.margin(time, table[saves[1]], table[saves[2]], table[saves[3]], vdd,
                                         edge + deck.PERIOD_NS / 2, edge + deck.PERIOD_NS, rising))
-    except (waves.WaveError, write.WriteError, KeyError) as error:
+    except (deck.SimulationError, waves.WaveError, write.WriteError, KeyError) as error:
         print(f"write: {error}", file=sys.stderr)
         return 1
 

@@ -13,9 +13,10 @@ PINS = ("clk", "ce", "we", "addr0", "addr1", "addr2", "addr3", "addr4", "din", "
 
 def circuit():
     lines = ["xsleep sleep vddp ready clamp force vdd 0 sleep_ctrl",
-             "xcontrol clk ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp 0 control"]
-    lines += [f"xra{bit} addr{bit} clk 0 ra{bit} vddp 0 dff" for bit in range(1, 5)]
-    lines += ["xrd din clk 0 rd vddp 0 dff",
+             "xcontrol clk ck ckb ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp 0 control",
+             "xclock clk ck ckb vddp 0 register_clock"]
+    lines += [f"xra{bit} addr{bit} ck ckb ra{bit} vddp 0 dff" for bit in range(1, 5)]
+    lines += ["xrd din ck ckb rd vddp 0 dff",
               "xrow ra1 ra2 ra3 ra4 wlen clamp " + " ".join(f"wl{row}" for row in range(ROWS)) + " vdd vddp 0 row_decoder",
               "xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
               "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd dout vdd vddp 0 sense_slice",
@@ -65,18 +66,29 @@ def pins(operations):
 
 def column_deck(title, includes, operations, selected, others, saves, output, stop=None):
     """selected is the value stored in the accessed cell, others the value of every other cell of
-    both columns."""
+    both columns. The deck starts from initial conditions (uic), awake, and fails if its start state
+    changes in the lead-in."""
+    cells = {f"xr{row}c{column}": selected if (row, column) == (SELECTED_ROW, 0) else others
+             for row in range(ROWS) for column in (0, 1)}
+    cells.update({f"xr{SELECTED_ROW}c{column}": 1 for column in range(2, COLUMNS)})
+    wordlines = [f"wl{row}" for row in range(ROWS)]
+
+    nodes = deck.mode_state("", asleep=False)
+    nodes.update({name: True for name in ("bl0", "bl1", "blb0", "blb1")})
+    nodes.update(deck.latch_state("xslice", "dout", 0))
+    for index in range(1, 8):
+        nodes.update(deck.latch_state(f"xslice{index}", f"dout{index}", 0))
+
     lines = [title] + [f".include {path}" for path in includes]
     lines += ["", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
     lines += circuit() + pins(operations)
-    for row in range(ROWS):
-        for column in (0, 1):
-            value = selected if (row, column) == (SELECTED_ROW, 0) else others
-            lines.append(f".ic v(xr{row}c{column}.q)={{{value}*vdd}} v(xr{row}c{column}.qb)={{{1 - value}*vdd}}")
-    for column in range(2, COLUMNS):
-        lines.append(f".ic v(xr{SELECTED_ROW}c{column}.q)={{vdd}} v(xr{SELECTED_ROW}c{column}.qb)=0")
+    for cell, value in cells.items():
+        lines.append(f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}}")
+    lines += deck.ic_lines(nodes)
     if stop is None:
         stop = deck.START_NS + len(operations) * deck.PERIOD_NS
-    lines += ["", ".options method=gear reltol=1e-4 klu", f".tran 0.05n {stop:.3f}n", ""] + deck.control(saves)
+    lines += ["", deck.RECIPES["timing"].options, f".tran 0.05n {stop:.3f}n uic", ""]
+    lines += deck.control(list(dict.fromkeys(list(saves) + deck.start_saves(cells, wordlines))))
+    lines += deck.start_check(cells, wordlines)
     lines += [f"wrdata {output} " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -6,7 +6,9 @@ presented at the pins while the macro must ignore it.
 """
 
 import os
+import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from caybank import patterns
@@ -37,13 +39,27 @@ def command_includes():
 PINS = ["clk", "ce", "we"] + [f"addr{i}" for i in range(5)] + [f"din{i}" for i in range(BITS)] + ["sleep"]
 OUTPUTS = [f"dout{i}" for i in range(BITS)]
 
-# timing runs keep a tight tolerance; function runs only need levels and take four times fewer points.
-# function_tight is the rerun of a function deck that stopped with a time step too small.
-SOLVER = {
-    "timing": (".options method=gear reltol=1e-4 klu", 0.1),
-    "function": (".options method=gear klu", 0.5),
-    "function_tight": (".options method=gear reltol=1e-4 klu", 0.5),
+# timing runs keep a tight tolerance and drive the pins through kit buffers. Function runs only need
+# levels, take four times fewer points, and drive the pins from a pwl through a resistor, which saves
+# about an eighth of their iterations. A relative tolerance looser than 1e-3 reads wrong data silently.
+@dataclass(frozen=True)
+class Recipe:
+    options: str
+    step_ns: float
+    buffered_pins: bool
+
+
+RECIPES = {
+    "timing": Recipe(".options method=gear reltol=1e-4 klu", 0.1, True),
+    "function": Recipe(".options method=gear klu", 0.5, False),
 }
+PIN_OHMS = 200
+# The start state is checked over the last nanosecond before the first rising edge. Under uic the
+# devices' internal gate and source nodes start at 0 V too, and their charge disturbs every cell by
+# up to about 0.6 V for the first 0.1 ns, so the first part of the lead-in is not judged.
+CHECK_FROM_NS = START_NS - 1.0
+CHECK_TO_NS = START_NS - 0.1
+WORDLINE_LOW_V = 0.1
 
 
 def starts(operations, start_ns=START_NS):
@@ -138,16 +154,22 @@ def preload(words, prefix="xmacro.xarray"):
     return lines
 
 
-def driver(name, wave):
-    """An ideal PWL into a kit buffer on the bench supply, driving the node of that name."""
-    return [f"v{name}_src {name}_src 0 pwl({wave.pwl('{vdd}')})",
-            f"xdrive_{name} {name} {name}_src vbench 0 sg13g2_buf_4"]
+def driver(name, wave, buffered=True):
+    """The pin of that name, from an ideal pwl into a kit buffer on the bench supply, or from the
+    pwl through a resistor."""
+    source = f"v{name}_src {name}_src 0 pwl({wave.pwl('{vdd}')})"
+    if buffered:
+        return [source, f"xdrive_{name} {name} {name}_src vbench 0 sg13g2_buf_4"]
+    return [source, f"r{name}_src {name}_src {name} {PIN_OHMS}"]
 
 
-def pin_drivers(waves):
-    lines = ["* pin drivers: an ideal pwl into a kit buffer on the bench supply"]
+def pin_drivers(waves, buffered=True):
+    if buffered:
+        lines = ["* pin drivers: an ideal pwl into a kit buffer on the bench supply"]
+    else:
+        lines = [f"* pin drivers: an ideal pwl through {PIN_OHMS} ohm"]
     for name in PINS:
-        lines += driver(name, waves[name])
+        lines += driver(name, waves[name], buffered)
     return lines
 
 
@@ -164,22 +186,106 @@ def macro_instance():
     return "xmacro " + " ".join(ports) + " caybank"
 
 
+def mode_state(prefix="xmacro.", asleep=False):
+    """Levels of every node that sets the mode, awake or asleep, named under prefix. Under uic every
+    other node starts at 0 V, which is the collapsed state of the periphery but would turn the header
+    on in sleep and raise every word line when awake."""
+    awake = not asleep
+    nodes = {
+        "xsleep.sb": awake, "xsleep.readyb": asleep, "ready": awake, "clamp": asleep, "force": asleep,
+        "xsleep.hdrb": awake, "xsleep.hdr": asleep, "vddp": awake, "xsleep.xdec.1": awake,
+        "xsleep.c1": awake, "xsleep.rr": awake,
+    }
+    if awake:
+        nodes.update({f"xrow.wlb{row}": True for row in range(ROWS)})
+        nodes.update(AWAKE_CONTROL)
+    return {prefix + name: value for name, value in nodes.items()}
+
+
+# control at rest in the low phase: registers and the reset latch cleared, word line and sense off
+AWAKE_CONTROL = {
+    "xcontrol.readyb": False, "xcontrol.r1": True, "xcontrol.r2": False, "xcontrol.r3": True,
+    "xcontrol.clrce": False, "xcontrol.ckb": True, "preb": True, "xcontrol.wlenb": True, "wlen": False,
+    "xcontrol.done": False, "xcontrol.doneb": True, "xcontrol.saeb": True, "sae": False,
+    "xcontrol.wenb": True, "wen": False,
+    "xcontrol.xce.m": True, "xcontrol.xce.mb": False, "xcontrol.ceq": False, "xcontrol.xce.qb": True,
+    "xcontrol.xwe.m": True, "xcontrol.xwe.mb": False, "xcontrol.weq": False, "xcontrol.xwe.qb": True,
+}
+
+
+def latch_state(latch, output, value):
+    """An output latch and the DOUT it drives, holding value."""
+    value = bool(value)
+    return {f"{latch}.q": value, f"{latch}.qb": not value, output: value}
+
+
+def ic_lines(nodes):
+    return [f".ic v({node})={{vdd}}" if value else f".ic v({node})=0" for node, value in nodes.items()]
+
+
+def start_state(asleep=False, dout=0):
+    """.ic lines of the macro's mode, precharged bitlines and output latches holding dout."""
+    nodes = mode_state("xmacro.", asleep)
+    for column in range(COLUMNS):
+        nodes[f"xmacro.bl{column}"] = True
+        nodes[f"xmacro.blb{column}"] = True
+    for bit in range(BITS):
+        nodes.update(latch_state(f"xmacro.xslice{bit}", f"dout{bit}", (dout >> bit) & 1))
+    return ic_lines(nodes)
+
+
+def start_check(cells, wordlines):
+    """Control lines that fail the run if, at the end of the lead-in, a preloaded cell has lost its
+    value or a word line is above 0.1 V. cells maps a cell instance to its stored value."""
+    lines = [f"let lead = (time ge {CHECK_FROM_NS:.3f}e-9) & (time le {CHECK_TO_NS:.3f}e-9)",
+             "let supply = v(vdd)[0]", "let changed = 0"]
+    for cell, value in cells.items():
+        difference = f"(v({cell}.q) - v({cell}.qb))"
+        if value:
+            lines.append(f"let changed = changed + (vecmin({difference} + 10 * (1 - lead)) lt 0.5 * supply)")
+        else:
+            lines.append(f"let changed = changed + (vecmax({difference} - 10 * (1 - lead)) gt -0.5 * supply)")
+    for wordline in wordlines:
+        lines.append(f"let changed = changed + (vecmax(v({wordline}) * lead) gt {WORDLINE_LOW_V})")
+    lines += ["if changed > 0", "echo Error: the start state changed in the lead-in", "end"]
+    return lines
+
+
+def start_saves(cells, wordlines):
+    return [f"v({cell}.{side})" for cell in cells for side in ("q", "qb")] + [f"v({wordline})" for wordline in wordlines]
+
+
+def macro_cells(words):
+    values = patterns.cells_from_words(words)
+    return {f"xmacro.xarray.xr{row}c{column}": values[row][column] for row in range(ROWS) for column in range(COLUMNS)}
+
+
+MACRO_WORDLINES = [f"xmacro.wl{row}" for row in range(ROWS)]
+
+
 def macro_deck(title, operations, words, saves, measures=(), sleep_edges=(), initial_sleep=0,
-               stop_ns=None, solver="timing", step_ns=None, includes=(), extra=()):
-    """A whole deck of the macro. includes are .include lines (a plain deck names the cells it
-    uses; a command bench names the header and netlist that signoff gives it)."""
+               stop_ns=None, solver="timing", step_ns=None, includes=(), extra=(), dout=0, buffered_pins=None):
+    """A whole deck of the macro, started from initial conditions (uic). includes are .include lines
+    (a plain deck names the cells it uses; a command bench names the header and netlist that signoff
+    gives it). dout is the byte that the output latches hold at the start. buffered_pins overrides the
+    recipe's pin drivers."""
     waves = pin_waveforms(operations, sleep_edges, initial_sleep=initial_sleep)
     stop = stop_ns if stop_ns is not None else starts(operations)[-1] + 1.0
-    options, default_step = SOLVER[solver]
-    step = step_ns if step_ns is not None else default_step
+    recipe = RECIPES[solver]
+    step = step_ns if step_ns is not None else recipe.step_ns
 
     lines = [title]
     lines += [f".include {path}" for path in includes]
     lines += ["", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "", macro_instance(), ""]
-    lines += pin_drivers(waves) + [""] + output_loads() + [""]
+    buffered = recipe.buffered_pins if buffered_pins is None else buffered_pins
+    lines += pin_drivers(waves, buffered) + [""] + output_loads() + [""]
     lines += ["* pattern in the cells"] + preload(words) + [""]
+    lines += ["* mode and output latches"] + start_state(bool(initial_sleep), dout) + [""]
     lines += list(extra)
-    lines += [options, f".tran {step}n {stop:.3f}n", ""] + control(saves)
+    lines += [recipe.options, f".tran {step}n {stop:.3f}n uic", ""]
+    cells = macro_cells(words)
+    lines += control(list(dict.fromkeys(list(saves) + start_saves(cells, MACRO_WORDLINES))))
+    lines += start_check(cells, MACRO_WORDLINES)
     lines += list(measures)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -191,9 +297,55 @@ def control(saves):
             "save " + " ".join(saves), "run"]
 
 
-def launch(folder, text):
-    """Writes a deck into its own run folder and starts ngspice on it, logging to run.log."""
+class SimulationError(RuntimeError):
+    pass
+
+
+LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+
+
+def run(folder, text):
+    """Writes a deck into its own run folder and runs ngspice on it to the end, logging to run.log.
+    A non-zero exit or an error in the log raises SimulationError."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
-        return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    found = LOG_ERROR.search((folder / "run.log").read_text())
+    if code != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {code}"
+        raise SimulationError(f"ngspice failed in {folder}: {reason}")
+
+
+def cell_state_lines(cells, from_ns, to_ns):
+    """Control lines that echo 'cell NAME LEVEL' for each cell, LEVEL being the mean of v(q) - v(qb)
+    over [from_ns, to_ns] as a fraction of the supply."""
+    lines = [f"let window = (time ge {from_ns:.3f}e-9) & (time le {to_ns:.3f}e-9)", "let supply = v(vdd)[0]"]
+    for cell in cells:
+        lines.append(f"let level = mean((v({cell}.q) - v({cell}.qb)) * window) / mean(window) / supply")
+        lines.append(f"echo cell {cell} $&level")
+    return lines
+
+
+def cell_states(text):
+    """Stored bits from the 'cell NAME LEVEL' lines of a log: 1 above half the supply, 0 below minus
+    half, None between."""
+    states = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "cell":
+            continue
+        if len(fields) != 3:
+            raise SimulationError(f"garbled cell line: {line!r}")
+        try:
+            level = float(fields[2])
+        except ValueError:
+            raise SimulationError(f"garbled cell line: {line!r}") from None
+        states[fields[1]] = 1 if level > 0.5 else 0 if level < -0.5 else None
+    return states
+
+
+def changed_cells(states, words):
+    """Cells of the macro whose state differs from words, or that were not reported."""
+    expected = macro_cells(words)
+    return [cell for cell, value in expected.items() if states.get(cell) != value]

@@ -5,21 +5,22 @@
 xsleep sleep vddp ready clamp force vdd vss sleep_ctrl
 
 * control and column select
-xcontrol clk ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp vss control
+xcontrol clk ck ckb ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp vss control
 
-* row address and data registers
-xra1 addr1 clk vss ra1 vddp vss dff
-xra2 addr2 clk vss ra2 vddp vss dff
-xra3 addr3 clk vss ra3 vddp vss dff
-xra4 addr4 clk vss ra4 vddp vss dff
-xrd0 din0 clk vss rd0 vddp vss dff
-xrd1 din1 clk vss rd1 vddp vss dff
-xrd2 din2 clk vss rd2 vddp vss dff
-xrd3 din3 clk vss rd3 vddp vss dff
-xrd4 din4 clk vss rd4 vddp vss dff
-xrd5 din5 clk vss rd5 vddp vss dff
-xrd6 din6 clk vss rd6 vddp vss dff
-xrd7 din7 clk vss rd7 vddp vss dff
+* register clock, row address and data registers
+xclock clk ck ckb vddp vss register_clock
+xra1 addr1 ck ckb ra1 vddp vss dff
+xra2 addr2 ck ckb ra2 vddp vss dff
+xra3 addr3 ck ckb ra3 vddp vss dff
+xra4 addr4 ck ckb ra4 vddp vss dff
+xrd0 din0 ck ckb rd0 vddp vss dff
+xrd1 din1 ck ckb rd1 vddp vss dff
+xrd2 din2 ck ckb rd2 vddp vss dff
+xrd3 din3 ck ckb rd3 vddp vss dff
+xrd4 din4 ck ckb rd4 vddp vss dff
+xrd5 din5 ck ckb rd5 vddp vss dff
+xrd6 din6 ck ckb rd6 vddp vss dff
+xrd7 din7 ck ckb rd7 vddp vss dff
 
 * row decoder and array
 xrow ra1 ra2 ra3 ra4 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -40,7 +41,9 @@ xslice6 bl12 bl13 blb12 blb13 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd6 dout6 vdd 
 xslice7 bl14 bl15 blb14 blb15 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd7 dout7 vdd vddp vss sense_slice
 
 * wire loads, for slices at a 3.8 um pitch and a decoder 30 um tall
-cwclk clk vss 12f      $ 80 um of metal2 to 15 registers and control
+cwclk clk vss 3f       $ 20 um to the register clock and control
+cwck ck vss 12f        $ 80 um of metal2 to 15 registers
+cwckb ckb vss 12f      $ 80 um of metal2 to 15 registers
 cwpreb preb vss 2f     $ 10 um to the slice drivers
 cwysel0 ysel0 vss 2f   $ 10 um to the slice drivers
 cwysel1 ysel1 vss 2f   $ 10 um to the slice drivers

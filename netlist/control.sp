@@ -1,4 +1,4 @@
-.subckt control clk ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp vss
+.subckt control clk regck regckb ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp vss
 
 * clear release, we first and ce 0.65 ns later at ss_cold, so an edge that sees ce released also sees we
 xrbn readyb ready vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -15,9 +15,9 @@ xccn1 clrce ready ccx vss sg13_lv_nmos w=0.6u l=0.13u
 xccn2 ccx r3 vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * registers
-xce ce clk clrce ceq vddp vss dff
-xwe we clk readyb weq vddp vss dff
-xa0 addr0 clk vss a0q vddp vss dff
+xce ce regck regckb clrce ceq vddp vss dff_clear
+xwe we regck regckb readyb weq vddp vss dff_clear
+xa0 addr0 regck regckb a0q vddp vss dff
 
 * clock phases
 xckn ckb clk vss vss sg13_lv_nmos w=0.6u l=0.13u         $ drives the word-line nand and the reset latch

@@ -47,3 +47,54 @@ def test_overlapping_pin_changes_fail():
 def test_sample_times_only_for_reads():
     operations = [("idle",), ("read", 1), ("write", 2, 3), ("read", 4)]
     assert deck.sample_times(operations) == pytest.approx([deck.rise_time(1) + 9.8, deck.rise_time(3) + 9.8])
+
+
+def test_cell_states_reads_levels_and_refuses_garbled_lines():
+    text = "noise\ncell xmacro.xarray.xr0c0 0.93\ncell xmacro.xarray.xr0c1 -0.97\ncell xmacro.xarray.xr0c2 0.2\n"
+    assert deck.cell_states(text) == {"xmacro.xarray.xr0c0": 1, "xmacro.xarray.xr0c1": 0, "xmacro.xarray.xr0c2": None}
+    for garbled in ("cell xmacro.xarray.xr0c0\n", "cell xmacro.xarray.xr0c0 high\n"):
+        with pytest.raises(deck.SimulationError):
+            deck.cell_states(garbled)
+
+
+def test_changed_cells_names_a_flipped_a_missing_and_an_undecided_cell():
+    from caybank import patterns
+    words = patterns.checkerboard()
+    states = dict(deck.macro_cells(words))
+    assert deck.changed_cells(states, words) == []
+    flipped = "xmacro.xarray.xr3c5"
+    states[flipped] = 1 - states[flipped]
+    del states["xmacro.xarray.xr15c15"]
+    states["xmacro.xarray.xr0c0"] = None
+    assert sorted(deck.changed_cells(states, words)) == sorted([flipped, "xmacro.xarray.xr15c15", "xmacro.xarray.xr0c0"])
+
+
+def test_start_check_tests_each_cell_in_its_own_direction():
+    lines = deck.start_check({"a": 1, "b": 0}, ["wl0"])
+    one = [line for line in lines if "v(a.q)" in line][0]
+    zero = [line for line in lines if "v(b.q)" in line][0]
+    assert "vecmin" in one and "lt 0.5 * supply" in one
+    assert "vecmax" in zero and "gt -0.5 * supply" in zero
+    assert any("v(wl0)" in line and "gt 0.1" in line for line in lines)
+    assert lines[-3:] == ["if changed > 0", "echo Error: the start state changed in the lead-in", "end"]
+
+
+def test_mode_state_of_sleep_and_wake():
+    awake = deck.mode_state("xmacro.", asleep=False)
+    asleep = deck.mode_state("xmacro.", asleep=True)
+    assert awake["xmacro.vddp"] and not asleep["xmacro.vddp"]
+    assert awake["xmacro.ready"] and not asleep["xmacro.ready"]
+    assert asleep["xmacro.force"] and asleep["xmacro.clamp"] and not awake["xmacro.force"]
+    assert awake["xmacro.xrow.wlb7"] and "xmacro.xrow.wlb7" not in asleep
+    assert deck.ic_lines({"a": True, "b": False}) == [".ic v(a)={vdd}", ".ic v(b)=0"]
+
+
+def test_function_pins_through_a_resistor_and_timing_pins_through_a_buffer():
+    wave = deck.Waveform(0)
+    wave.set(1.0, 1)
+    resistive = deck.driver("ce", wave, buffered=False)
+    buffered = deck.driver("ce", wave, buffered=True)
+    assert resistive[1] == f"rce_src ce_src ce {deck.PIN_OHMS}"
+    assert buffered[1].endswith("sg13g2_buf_4")
+    assert not deck.RECIPES["function"].buffered_pins and deck.RECIPES["timing"].buffered_pins
+    assert "reltol" not in deck.RECIPES["function"].options

@@ -4,29 +4,35 @@ import pytest
 from caybank import split
 
 
-def test_flip_point_between_bounding_steps():
-    steps = np.arange(-5, 6) * 1e-3
-    decisions = [0] * 8 + [1] * 3
-    assert split.flip_point(steps, decisions) == pytest.approx(2.5e-3)
+def test_flip_point_of_a_bisection():
+    trials = [(-0.05, 0), (0.05, 1), (0.0, 1), (-0.025, 0), (-0.0125, 1), (-0.01875, 0)]
+    assert split.flip_point(trials) == pytest.approx(-0.015625)
 
 
-def test_flip_point_keeps_sign():
-    steps = np.arange(-5, 6) * 1e-3
-    assert split.flip_point(steps, [0, 0, 1] + [1] * 8) == pytest.approx(-3.5e-3)
+def test_flip_point_in_either_order_and_sign():
+    trials = [(0.004, 1), (0.002, 0), (-0.01, 0), (0.03, 1)]
+    assert split.flip_point(trials) == pytest.approx(0.003)
+    assert split.flip_point(list(reversed(trials))) == pytest.approx(0.003)
 
 
-def test_flip_point_refuses_no_change_two_changes_and_wrong_direction():
-    steps = np.arange(4)
-    for decisions in ([0, 0, 0, 0], [0, 1, 0, 1], [1, 1, 0, 0]):
+def test_flip_point_refuses_no_bracket_and_two_thresholds():
+    for trials in ([(0.0, 0), (0.01, 0)], [(0.0, 1), (0.01, 1)], [(0.0, 1), (0.01, 0)], [(0.0, 0), (0.01, 1), (0.02, 0)]):
         with pytest.raises(split.SplitError):
-            split.flip_point(steps, decisions)
+            split.flip_point(trials)
 
 
-def test_flip_point_refuses_garbled_input():
+def test_flip_point_refuses_garbled_decisions():
     with pytest.raises(split.SplitError):
-        split.flip_point([0, 2, 1], [0, 1, 1])
+        split.flip_point([(0.0, 0), (0.01, 2)])
+
+
+def test_trials_from_log():
+    text = "noise\ntrial -0.05 0.1 1.1\ntrial 0.05 1.08 0.02\nother 1 2\n"
+    assert split.trials_from_log(text) == [(-0.05, 0), (0.05, 1)]
     with pytest.raises(split.SplitError):
-        split.flip_point([0, 1, 2], [0, 1])
+        split.trials_from_log("trial 0.01 1.0\n")
+    with pytest.raises(split.SplitError):
+        split.trials_from_log("trial 0.01 x 1.0\n")
 
 
 def test_split_at_sense_reads_the_difference_at_half_supply():
