@@ -16,8 +16,9 @@ from caybank.patterns import BITS, COLUMNS, ROWS
 
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
-# inputs change half a low phase before the rising edge they are registered on
-SETUP_NS = 2.5
+# inputs change at the falling edge before the rising edge they are registered on, so their
+# activity shares the busy window of the read or write in flight
+SETUP_NS = 5.0
 # the first rising edge, after an idle lead-in that lets the operating point settle
 START_NS = 3.0
 
@@ -39,9 +40,10 @@ def command_includes():
 PINS = ["clk", "ce", "we"] + [f"addr{i}" for i in range(5)] + [f"din{i}" for i in range(BITS)] + ["sleep"]
 OUTPUTS = [f"dout{i}" for i in range(BITS)]
 
-# timing runs keep a tight tolerance and drive the pins through kit buffers. Function runs only need
-# levels, take four times fewer points, and drive the pins from a pwl through a resistor, which saves
-# about an eighth of their iterations. A relative tolerance looser than 1e-3 reads wrong data silently.
+# Timing runs keep a tight tolerance and drive the pins through kit buffers. Function runs only need
+# levels, take up to 1 ns steps between edges, and drive the pins from a pwl through a resistor, which
+# saves about an eighth of their iterations. A relative tolerance looser than 1e-3 reads wrong data
+# silently, and the trapezoidal rule from initial conditions diverged to NaN in a sense window at sf_cold.
 @dataclass(frozen=True)
 class Recipe:
     options: str
@@ -51,7 +53,7 @@ class Recipe:
 
 RECIPES = {
     "timing": Recipe(".options method=gear reltol=1e-4 klu", 0.1, True),
-    "function": Recipe(".options method=gear klu", 0.5, False),
+    "function": Recipe(".options method=gear klu", 1.0, False),
 }
 PIN_OHMS = 200
 # The start state is checked over the last nanosecond before the first rising edge. Under uic the
