@@ -92,10 +92,10 @@ def array_after(result, allowed_words):
     return None
 
 
-def phase_run(folder, interval, write_forbidden):
+def phase_run(folder, interval, write_forbidden, solver="function"):
     """A write of complementary data at the first edge, the word read at the next. Returns the counts
     of spurious events and of wrong accesses."""
-    result = run(folder, interval, ("write", WORD, DATA ^ 0xFF), 1)
+    result = run(folder, interval, ("write", WORD, DATA ^ 0xFF), 1, solver=solver)
     spurious, wrong = 0, 0
     if result["wordline_peak"] > WORDLINE_LIMIT_V:
         print(f"wake: a word line reached {result['wordline_peak']:.3f} V before READY, release "
@@ -162,12 +162,13 @@ def search(folder):
         return result["first_read"] == bits(DATA)
 
     spurious = 0
+    # the search and its timed run share the timing recipe, since the boundary moves with the tolerance
     low, high = 0.0, SEARCH_HIGH_NS
-    if not first_works(run(folder / "search_high", high, ("read", WORD), 0)):
+    if not first_works(run(folder / "search_high", high, ("read", WORD), 0, solver="timing")):
         raise WakeError(f"the first read fails even {high} ns after the release")
     for step in range(BISECTIONS):
         middle = (low + high) / 2
-        result = run(folder / f"search_{step}", middle, ("read", WORD), 0)
+        result = run(folder / f"search_{step}", middle, ("read", WORD), 0, solver="timing")
         if result["wordline_peak"] > WORDLINE_LIMIT_V:
             spurious += 1
         if first_works(result):
@@ -194,7 +195,7 @@ def search(folder):
     }
 
     # an edge inside t_ce drops a write silently, so a write at the least interval must land whole
-    counts = phase_run(folder / "least_write", high, lambda result: False)
+    counts = phase_run(folder / "least_write", high, lambda result: False, solver="timing")
     kept_word = counts[2] is not None and counts[2][WORD] == DATA
     if kept_word:
         print(f"wake: the write at the least interval, {high:.3f} ns, was dropped", file=sys.stderr)

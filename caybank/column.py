@@ -55,7 +55,7 @@ def pins(operations):
         levels = {"ce": 1, "addr1": 1, "addr2": 1, "addr3": 1, "addr4": 1, "addr0": 0,
                   "we": int(operation[0] == "write"), "din": operation[1] if operation[0] == "write" else 0}
         for name, level in levels.items():
-            waves[name].set(edge - deck.SETUP_NS, level)
+            waves[name].set(max(edge - deck.SETUP_NS, deck.EDGE_NS), level)
         waves["clk"].set(edge - deck.EDGE_NS / 2, 1)
         waves["clk"].set(edge + deck.PERIOD_NS / 2 - deck.EDGE_NS / 2, 0)
     lines = []
