@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views tables test signoff snm300 clean
+.PHONY: all views tables test signoff snm300 crossings sleep_records energy_parts clean
 
 all: views tables
 
@@ -23,6 +23,29 @@ signoff: all
 # read SNM from 300 samples at fs_hot, recorded outside CI
 snm300:
 	signoff sim signoff/caybank.toml snm --corner fs_hot --samples 300 --out build/snm300
+
+RECORDS := build/records
+CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ff_wcs_hot
+
+# each block's shortest bench once at the crossings of the supply, temperature and process ranges, outside CI
+crossings:
+	mkdir -p $(RECORDS)
+	signoff sim records/crossings.toml snm split write access wake --corner $(CROSSINGS) --samples 0 -j 2 \
+		--out $(RECORDS)/crossings | tee $(RECORDS)/crossings.txt
+
+# sleep with the clock stopped and at mid-rail beside the sleep bench at ff_hot, and the wake-up with the
+# header halved beside the normal one at ss_cold, outside CI
+sleep_records:
+	mkdir -p $(RECORDS)
+	$(PYTHON) records/half_header.py $(RECORDS)/sleep_ctrl_half.sp
+	signoff sim records/records.toml sleep sleep_clock --corner ff_hot -j 2 --out $(RECORDS)/sleep | tee $(RECORDS)/sleep.txt
+	signoff sim records/records.toml wake --corner ss_cold --out $(RECORDS)/wake | tee $(RECORDS)/wake.txt
+	signoff sim records/records.toml wake --corner ss_cold -D sleep_ctrl=$(RECORDS)/sleep_ctrl_half.sp \
+		--out $(RECORDS)/wake_half | tee $(RECORDS)/wake_half.txt
+
+# read energy by part at tt, outside CI
+energy_parts:
+	signoff sim records/records.toml energy_parts --corner tt --out $(RECORDS)/energy_parts | tee $(RECORDS)/energy_parts.txt
 
 clean:
 	rm -rf build
