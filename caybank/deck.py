@@ -209,7 +209,8 @@ AWAKE_CONTROL = {
     "xcontrol.readyb": False, "xcontrol.r1": True, "xcontrol.r2": False, "xcontrol.r3": True,
     "xcontrol.clrce": False, "xcontrol.ckb": True, "preb": True, "xcontrol.wlenb": True, "wlen": False,
     "xcontrol.done": False, "xcontrol.doneb": True, "xcontrol.saeb": True, "sae": False,
-    "xcontrol.wenb": True, "wen": False,
+    "xcontrol.wenb": True, "wen": False, "xcontrol.rwlenb": True, "xcontrol.rwlen": False,
+    "xcontrol.rwlb": True, "xcontrol.rwl": False,
     "xcontrol.xce.m": True, "xcontrol.xce.mb": False, "xcontrol.ceq": False, "xcontrol.xce.qb": True,
     "xcontrol.xwe.m": True, "xcontrol.xwe.mb": False, "xcontrol.weq": False, "xcontrol.xwe.qb": True,
 }

@@ -27,45 +27,63 @@ xcip clki ckb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xpbn preb clk vss vss sg13_lv_nmos w=0.6u l=0.13u        $ own receiver, so precharge is off two gates before the word line rises
 xpbp preb clk vddp vddp sg13_lv_pmos w=1.2u l=0.13u
 
-* word-line enable, set by the falling edge and ended by the reset latch
+* word-line enable, set by the falling edge and ended by the reset latch, or in a read by the replica
 xwnp1 wlenb ckb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xwnp2 wlenb ceq vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xwnp3 wlenb doneb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xwnn1 wlenb ckb wn1 vss sg13_lv_nmos w=1.5u l=0.13u      $ clock last in the stack, next to the output
-xwnn2 wn1 ceq wn2 vss sg13_lv_nmos w=1.5u l=0.13u
-xwnn3 wn2 doneb vss vss sg13_lv_nmos w=1.5u l=0.13u
-xwlp wlen wlenb vddp vddp sg13_lv_pmos w=6u l=0.13u       $ 16 nand gates, the replica and 5 fF of wire, about 40 fF
-xwln wlen wlenb vss vss sg13_lv_nmos w=3u l=0.13u
+xwnp3 wlenb doneb vddp vddp sg13_lv_pmos w=0.65u l=0.13u    $ ends a write, FO15 into 24 fF, trimmed so a write word line keeps its former end
+xwnp4 wlenb rwlb vddp vddp sg13_lv_pmos w=4u l=0.13u        $ ends a read, 24 fF of driver gates at FO2.5, tplh 65 ps at ss_cold (inverter FO2)
+xwnn1 wlenb ckb wn1 vss sg13_lv_nmos w=3u l=0.13u           $ clock last in the stack, next to the output
+xwnn2 wn1 ceq wn2 vss sg13_lv_nmos w=3u l=0.13u             $ four in series at 3 um into 24 fF with the lower three settled, about FO4, 124 ps at ss_cold
+xwnn3 wn2 doneb wn3 vss sg13_lv_nmos w=3u l=0.13u
+xwnn4 wn3 rwlb vss vss sg13_lv_nmos w=3u l=0.13u
+xwlp wlen wlenb vddp vddp sg13_lv_pmos w=6u l=0.13u         $ 16 nand gates, write enable and wire, about 58 fF, rise at FO4, tplh 120 ps at ss_cold (inverter FO4)
+xwln wlen wlenb vss vss sg13_lv_nmos w=5u l=0.13u           $ fall closes a read's word line, FO2.4, tphl 68 ps at ss_cold (inverter FO2)
 
-* replica word line, same driver and load as a row
-xrwa rwlb wlen rw1 vss sg13_lv_nmos w=0.9u l=0.13u
-xrwb rw1 vddp rw2 vss sg13_lv_nmos w=0.9u l=0.13u
-xrwc rw2 vddp vss vss sg13_lv_nmos w=0.9u l=0.13u
-xrwd rwlb wlen vddp vddp sg13_lv_pmos w=0.4u l=0.13u
-xrwp rwl rwlb vddp vddp sg13_lv_pmos w=2u l=0.13u
-xrwn rwl rwlb vss vss sg13_lv_nmos w=1u l=0.13u
-xrwg vss rwl vss vss sg13_lv_nmos w=6.4u l=0.13u         $ gate load of 32 access devices
-cwrwl rwl vss 4.5f                                        $ word-line wire
+* replica enable, a copy of the word-line enable that a read's off does not cut, so the replica
+* stays on until the reset and the closed word line cannot open again
+xrep1 rwlenb ckb vddp vddp sg13_lv_pmos w=0.15u l=0.13u     $ release at the reset is not timed
+xrep2 rwlenb ceq vddp vddp sg13_lv_pmos w=0.15u l=0.13u
+xrep3 rwlenb doneb vddp vddp sg13_lv_pmos w=0.15u l=0.13u
+xren1 rwlenb ckb rn1 vss sg13_lv_nmos w=0.45u l=0.13u       $ four in series like the word-line nand at its 8 fF per um of stack
+xren2 rn1 ceq rn2 vss sg13_lv_nmos w=0.45u l=0.13u
+xren3 rn2 doneb rn3 vss sg13_lv_nmos w=0.45u l=0.13u
+xren4 rn3 vddp vss vss sg13_lv_nmos w=0.45u l=0.13u         $ stands for the off input
+xrlp rwlen rwlenb vddp vddp sg13_lv_pmos w=0.9u l=0.13u     $ 4 fF of replica gates, trimmed to rise 15 ps before wlen at ss_cold
+xrln rwlen rwlenb vss vss sg13_lv_nmos w=0.6u l=0.13u
 
-* sense delay: sense enable 0.4 ns after the word line at ss_cold, most of it in the enable gates
-xs1n s1 rwl vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs1p s1 rwl vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xs2n go s1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs2p go s1 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-
-* sense enable, reads only
+* read replica word line, with the driver and load of a row
+* a read's word line closes four gates after rwlb falls, so rwlb sets how far the bitlines swing
 xrdn rd weq vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrdp rd weq vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xsep1 saeb go vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xsep2 saeb rd vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xsep3 saeb doneb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xsen1 saeb go se1 vss sg13_lv_nmos w=1.2u l=0.13u
-xsen2 se1 rd se2 vss sg13_lv_nmos w=1.2u l=0.13u
-xsen3 se2 doneb vss vss sg13_lv_nmos w=1.2u l=0.13u
-xsap sae saeb vddp vddp sg13_lv_pmos w=5u l=0.13u        $ eight latch tails and gates, about 40 fF
+xrwa rwlb rwlen rw1 vss sg13_lv_nmos w=1.6u l=0.13u         $ three in series as in a row, trimmed from 0.9 um for 20 fF of off and driver gates, word line open 0.2 ns at ss_cold
+xrwb rw1 rd rw2 vss sg13_lv_nmos w=1.6u l=0.13u             $ fires in reads only
+xrwc rw2 vddp vss vss sg13_lv_nmos w=1.6u l=0.13u
+xrwd rwlb rwlen vddp vddp sg13_lv_pmos w=0.6u l=0.13u       $ release at the reset is not timed
+xrwe rwlb rd vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xrwp rwl rwlb vddp vddp sg13_lv_pmos w=2u l=0.13u           $ same driver as a row
+xrwn rwl rwlb vss vss sg13_lv_nmos w=2u l=0.13u
+xrwg vss rwl vss vss sg13_lv_nmos w=6.4u l=0.13u            $ gate load of 32 access devices
+cwrwl rwl vss 4.5f                                           $ word-line wire
+
+* sense enable, reads only because the replica fires only in reads
+* sense enable rises 30 to 40 ps after the word line has closed. the split is then held on the
+* bitlines, and the mux and isolation devices have carried most of it to the amplifier nodes.
+xsep1 saeb rwl vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xsep2 saeb doneb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xsen1 saeb rwl se1 vss sg13_lv_nmos w=1u l=0.13u            $ slow on purpose, 14 fF is FO5 for it, beyond the 167 ps of a nand2 at FO4 (ss_cold)
+xsen2 se1 doneb vss vss sg13_lv_nmos w=1u l=0.13u
+xsap sae saeb vddp vddp sg13_lv_pmos w=5u l=0.13u           $ eight latch tails and gates, about 40 fF
 xsan sae saeb vss vss sg13_lv_nmos w=2.5u l=0.13u
 
-* reset delay: done 0.35 ns after sense enable at ss_cold, which leaves sense enable high for 0.75 ns, time for the latch to resolve and the output latch to take it
+* reset delay, started by the read replica or the write window
+* done 0.52 ns after sense enable at ss_cold. sense enable stays high 0.89 ns, and the output latch is
+* written 0.7 ns before it closes even from a 150 mV split.
+xs1p1 s1x rwl vddp vddp sg13_lv_pmos w=1.2u l=0.13u         $ the nor2 of the gate table, at FO1
+xs1p2 s1 wen s1x vddp sg13_lv_pmos w=1.2u l=0.13u
+xs1n1 s1 rwl vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs1n2 s1 wen vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs2n go s1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs2p go s1 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xd1n d1 go vss vss sg13_lv_nmos w=0.15u l=0.35u
 xd1p d1 go vddp vddp sg13_lv_pmos w=0.3u l=0.35u
 xd2n d2 d1 vss vss sg13_lv_nmos w=0.15u l=0.35u
