@@ -28,7 +28,8 @@ COMMON_MODE_V = 0.1
 def read_deck(includes):
     """Read of word 30 storing 0, with every other cell of both columns at 1."""
     return column.column_deck("caybank split at sense enable, full row and two full columns", includes,
-                              [("read",)], 0, 1, ["v(vdd)", "v(sae)", "v(bl0)", "v(blb0)"], "read.txt",
+                              [("read",)], 0, 1, ["v(vdd)", "v(sae)", "v(bl0)", "v(blb0)", "v(xslice.sa)", "v(xslice.sab)"],
+                              "read.txt",
                               stop=deck.START_NS + deck.PERIOD_NS / 2 + 2.5)
 
 
@@ -83,6 +84,8 @@ def main():
         vdd = float(np.median(table["v(vdd)"]))
         fall = deck.START_NS + deck.PERIOD_NS / 2
         value = split.split_at_sense(time, table["v(sae)"], table["v(bl0)"], table["v(blb0)"], vdd, fall)
+        # the amplifier nodes lag the bitlines through the mux and isolation devices
+        inside = split.split_at_sense(time, table["v(sae)"], table["v(xslice.sa)"], table["v(xslice.sab)"], vdd, fall)
 
         trials = split.trials_from_log((folder / "offset" / "run.log").read_text())
         if len(trials) != BISECTIONS + 2:
@@ -95,7 +98,9 @@ def main():
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"split_at_sae_mv = {value * 1e3:.2f}")
     print(f"offset_mv = {offset * 1e3:.2f}")
+    print(f"split_at_amplifier_mv = {inside * 1e3:.2f}")
     print(f"offset_per_split = {offset / value:.5f}")
+    print(f"offset_per_amplifier_split = {offset / inside:.5f}")
     print(f"cpu_s = {seconds:.0f}")
     return 0
 

@@ -36,7 +36,32 @@ The wake bench starts asleep. With SLEEP high from the start the periphery rail 
 Time step too small in the march at sf_cold
 -------------------------------------------
 
-In the first whole sign-off, two of the three march decks at sf_cold stopped with a time step too small at the same instant, 0.82 ns after the falling edge of the first read, naming the sleep controller's SLEEP inverter output, while the other four corners ran clean. A shorter deck with the same reads at sf_cold ran through, as did the failing deck at a relative tolerance of 1e-4 past the point of failure. Adding a shunt conductance to every node or raising gmin did not help. Local wire capacitance on the receiver's internal stack nodes did not help either, and in the second whole sign-off all three decks at sf_cold and one at fs_hot stopped in the same way. A march deck that stops with a time step too small is now rerun once at a relative tolerance of 1e-4, where all four ran through with no bit error. The bench prints the number of reruns, and a rerun that fails again fails the bench. The cause is not found yet.
+In the first two whole sign-offs, march decks at sf_cold and fs_hot stopped with a time step too small naming the sleep controller's SLEEP inverter output, and the bench reran them at a relative tolerance of 1e-4. The node named is only the first unknown in ngspice's node order. The stop comes on the step where the eight sense amplifiers regenerate: one Newton iterate diverges to NaN, since PSP through OSDI has no voltage limiting, and every retry starts from it. With the trapezoidal rule and initial conditions the checkerboard deck of the present macro stopped the same way at sf_cold, 0.89 ns after a falling edge, and a damped trapezoidal rule (xmu = 0.4) stopped within 30 ns. The gear method from initial conditions took the same deck through with no bit error. Every macro deck now uses gear with uic, the rerun is gone, and a deck that stops fails its bench.
+
+Sense amplifier far past its split
+----------------------------------
+
+Sense enable fired at 545 to 700 mV of split, and the word line stayed on until the reset, so every read discharged 16 bitlines to 0 V. Closing the word line from sense enable (taken from the enable's NAND output) came 260 ps after sense enable and still swung the bitlines 0.73 V, because the word line falls through the enable gate, the row NAND and the driver. The read word line is now closed from the replica word line's NAND output, four gates ahead, and sense enable fires 30 to 40 ps after it has closed, at 170 to 200 mV of split. A first version held the replica on with its own output as a latch, which worked in the column deck but stopped the operating point of the whole macro at ss_cold, so the replica now has an enable of its own that a read's off does not cut. With sense enable at the word line's close the amplifier nodes held only half the split, which is why it fires after the close. Moving the reset with it first ended writes 0.1 ns late and then 90 ps early, and the write pull-up of the enable gate is trimmed so that a write keeps its former end.
+
+Slow register setup for a falling input
+---------------------------------------
+
+The first draft of the lean register had a 0.3 um PMOS in the master's pass gate, and a falling D needed 0.21 to 0.25 ns of setup at ss_cold because the master node rose slowly. The pass-gate PMOS is now 0.6 um and the input PMOS 0.9 um, which brings the setup to about 0.11 ns.
+
+Cells disturbed by the start from initial conditions
+----------------------------------------------------
+
+Under uic the internal gate and source nodes of every PSP instance start at 0 V as well, and ngspice does not accept an initial condition on them. Their charge disturbs each cell by up to about 0.6 V for the first 0.1 ns before it recovers, so a start check over the whole lead-in failed the column deck although no cell changed state. The start check now judges the cells and word lines over the last nanosecond before the first rising edge.
+
+Inputs before the start of the run
+----------------------------------
+
+When the inputs were moved to change at the falling edge before their rising edge, the column deck's own pin writer put the first change at -2 ns and every split and write run stopped before simulating. It now starts the first change at the first pin edge, as the macro deck writer does.
+
+Wake search and timed run on different tolerances
+-------------------------------------------------
+
+On a copy with the header halved, the wake bench's search (relative tolerance 1e-3) found a release 2.227 ns before the edge failing, and the final run at 1e-4 read correctly there, so the bench stopped. Near the boundary the two tolerances moved the least interval by more than one bisection step. The search and its timed runs now use the same timing recipe.
 
 Planted faults that were not caught
 -----------------------------------

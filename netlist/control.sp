@@ -30,37 +30,37 @@ xpbp preb clk vddp vddp sg13_lv_pmos w=1.2u l=0.13u
 * word-line enable, set by the falling edge and ended by the reset latch, or in a read by the replica
 xwnp1 wlenb ckb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xwnp2 wlenb ceq vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xwnp3 wlenb doneb vddp vddp sg13_lv_pmos w=0.65u l=0.13u    $ ends a write, FO15 into 24 fF, trimmed so a write word line keeps its former end
-xwnp4 wlenb rwlb vddp vddp sg13_lv_pmos w=4u l=0.13u        $ ends a read, 24 fF of driver gates at FO2.5, tplh 65 ps at ss_cold (inverter FO2)
+xwnp3 wlenb doneb vddp vddp sg13_lv_pmos w=0.65u l=0.13u    $ ends a write, trimmed so a write word line keeps its former end, FO11.6 into 18.0 fF is beyond the inverter table
+xwnp4 wlenb rwlb vddp vddp sg13_lv_pmos w=4u l=0.13u        $ ends a read, FO1.9 into 18.0 fF of driver gates, tplh 59 ps at ss_cold by the inverter table
 xwnn1 wlenb ckb wn1 vss sg13_lv_nmos w=3u l=0.13u           $ clock last in the stack, next to the output
-xwnn2 wn1 ceq wn2 vss sg13_lv_nmos w=3u l=0.13u             $ four in series at 3 um into 24 fF with the lower three settled, about FO4, 124 ps at ss_cold
+xwnn2 wn1 ceq wn2 vss sg13_lv_nmos w=3u l=0.13u             $ four in series with the lower three settled, FO5.0 into 18.0 fF, tphl 155 ps at ss_cold by the inverter table, 3 um where the FO4 rule gives 4 um
 xwnn3 wn2 doneb wn3 vss sg13_lv_nmos w=3u l=0.13u
 xwnn4 wn3 rwlb vss vss sg13_lv_nmos w=3u l=0.13u
-xwlp wlen wlenb vddp vddp sg13_lv_pmos w=6u l=0.13u         $ 16 nand gates, write enable and wire, about 58 fF, rise at FO4, tplh 120 ps at ss_cold (inverter FO4)
-xwln wlen wlenb vss vss sg13_lv_nmos w=5u l=0.13u           $ fall closes a read's word line, FO2.4, tphl 68 ps at ss_cold (inverter FO2)
+xwlp wlen wlenb vddp vddp sg13_lv_pmos w=6u l=0.13u         $ 16 nand gates, write enable and 5 fF of wire, FO4 into 57.9 fF, tplh 115 ps at ss_cold by the inverter table
+xwln wlen wlenb vss vss sg13_lv_nmos w=5u l=0.13u           $ fall closes a read's word line, FO2.4 into 57.9 fF, tphl 80 ps at ss_cold by the inverter table
 
 * replica enable, a copy of the word-line enable that a read's off does not cut, so the replica
 * stays on until the reset and the closed word line cannot open again
 xrep1 rwlenb ckb vddp vddp sg13_lv_pmos w=0.15u l=0.13u     $ release at the reset is not timed
 xrep2 rwlenb ceq vddp vddp sg13_lv_pmos w=0.15u l=0.13u
 xrep3 rwlenb doneb vddp vddp sg13_lv_pmos w=0.15u l=0.13u
-xren1 rwlenb ckb rn1 vss sg13_lv_nmos w=0.45u l=0.13u       $ four in series like the word-line nand at its 8 fF per um of stack
+xren1 rwlenb ckb rn1 vss sg13_lv_nmos w=0.45u l=0.13u       $ four in series like the word-line nand, FO4.5 into 2.4 fF, tphl 143 ps at ss_cold by the inverter table, 0.45 um where the FO4 rule gives 0.5 um
 xren2 rn1 ceq rn2 vss sg13_lv_nmos w=0.45u l=0.13u
 xren3 rn2 doneb rn3 vss sg13_lv_nmos w=0.45u l=0.13u
 xren4 rn3 vddp vss vss sg13_lv_nmos w=0.45u l=0.13u         $ stands for the off input
-xrlp rwlen rwlenb vddp vddp sg13_lv_pmos w=0.9u l=0.13u     $ 4 fF of replica gates, trimmed to rise 15 ps before wlen at ss_cold
+xrlp rwlen rwlenb vddp vddp sg13_lv_pmos w=0.9u l=0.13u     $ 3.8 fF of replica gates, trimmed to rise 15 ps before wlen at ss_cold, FO1.8, tplh 60 ps by the inverter table
 xrln rwlen rwlenb vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * read replica word line, with the driver and load of a row
 * a read's word line closes four gates after rwlb falls, so rwlb sets how far the bitlines swing
 xrdn rd weq vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrdp rd weq vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xrwa rwlb rwlen rw1 vss sg13_lv_nmos w=1.6u l=0.13u         $ three in series as in a row, trimmed from 0.9 um for 20 fF of off and driver gates, word line open 0.2 ns at ss_cold
+xrwa rwlb rwlen rw1 vss sg13_lv_nmos w=1.6u l=0.13u         $ three in series as in a row, trimmed from 0.9 um so the word line is open 0.2 ns at ss_cold, FO7.1 into 18.0 fF of off and driver gates, tphl 214 ps by the inverter table
 xrwb rw1 rd rw2 vss sg13_lv_nmos w=1.6u l=0.13u             $ fires in reads only
 xrwc rw2 vddp vss vss sg13_lv_nmos w=1.6u l=0.13u
 xrwd rwlb rwlen vddp vddp sg13_lv_pmos w=0.6u l=0.13u       $ release at the reset is not timed
 xrwe rwlb rd vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xrwp rwl rwlb vddp vddp sg13_lv_pmos w=2u l=0.13u           $ same driver as a row
+xrwp rwl rwlb vddp vddp sg13_lv_pmos w=2u l=0.13u           $ same driver as a row, FO4.4 into 21.2 fF with the sense and reset gates, tplh 128 ps at ss_cold by the inverter table
 xrwn rwl rwlb vss vss sg13_lv_nmos w=2u l=0.13u
 xrwg vss rwl vss vss sg13_lv_nmos w=6.4u l=0.13u            $ gate load of 32 access devices
 cwrwl rwl vss 4.5f                                           $ word-line wire
@@ -70,21 +70,21 @@ cwrwl rwl vss 4.5f                                           $ word-line wire
 * bitlines, and the mux and isolation devices have carried most of it to the amplifier nodes.
 xsep1 saeb rwl vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xsep2 saeb doneb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xsen1 saeb rwl se1 vss sg13_lv_nmos w=1u l=0.13u            $ slow on purpose, 14 fF is FO5 for it, beyond the 167 ps of a nand2 at FO4 (ss_cold)
+xsen1 saeb rwl se1 vss sg13_lv_nmos w=1u l=0.13u            $ slow on purpose, FO4.4 into 11.9 fF, tphl 182 ps at ss_cold from the nand2 of the gate table, 1 um where the FO5 rule gives 0.8 um
 xsen2 se1 doneb vss vss sg13_lv_nmos w=1u l=0.13u
-xsap sae saeb vddp vddp sg13_lv_pmos w=5u l=0.13u           $ eight latch tails and gates, about 40 fF
-xsan sae saeb vss vss sg13_lv_nmos w=2.5u l=0.13u
+xsap sae saeb vddp vddp sg13_lv_pmos w=5u l=0.13u           $ eight latch tails, four slice drive gates and 5 fF of wire, FO3.6 into 42.5 fF, tplh 103 ps at ss_cold by the inverter table, 5 um where the FO4 rule gives 4.5 um
+xsan sae saeb vss vss sg13_lv_nmos w=2.5u l=0.13u           $ half of xsap, FO3.6, tphl 111 ps at ss_cold by the inverter table
 
 * reset delay, started by the read replica or the write window
 * done 0.52 ns after sense enable at ss_cold. sense enable stays high 0.89 ns, and the output latch is
 * written 0.7 ns before it closes even from a 150 mV split.
-xs1p1 s1x rwl vddp vddp sg13_lv_pmos w=1.2u l=0.13u         $ the nor2 of the gate table, at FO1
+xs1p1 s1x rwl vddp vddp sg13_lv_pmos w=1.2u l=0.13u         $ the nor2 of the gate table, FO0.6 into 1.4 fF, tphl 70 ps at ss_cold at most (its FO1 figure)
 xs1p2 s1 wen s1x vddp sg13_lv_pmos w=1.2u l=0.13u
 xs1n1 s1 rwl vss vss sg13_lv_nmos w=0.3u l=0.13u
 xs1n2 s1 wen vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs2n go s1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs2n go s1 vss vss sg13_lv_nmos w=0.3u l=0.13u              $ unit inverter, FO1.2 into the delay chain, tplh 45 ps at ss_cold by the inverter table
 xs2p go s1 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xd1n d1 go vss vss sg13_lv_nmos w=0.15u l=0.35u
+xd1n d1 go vss vss sg13_lv_nmos w=0.15u l=0.35u             $ long channel, 472 ps for the four at ss_cold, read as l=0.13 table inverters of equal current
 xd1p d1 go vddp vddp sg13_lv_pmos w=0.3u l=0.35u
 xd2n d2 d1 vss vss sg13_lv_nmos w=0.15u l=0.35u
 xd2p d2 d1 vddp vddp sg13_lv_pmos w=0.3u l=0.35u
@@ -96,7 +96,7 @@ xd4p dset d3 vddp vddp sg13_lv_pmos w=0.3u l=0.35u
 * reset latch, set by the delay and cleared in the high phase
 xlap1 lx dset vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xlap2 doneb done lx vddp sg13_lv_pmos w=0.6u l=0.13u
-xlan1 doneb dset vss vss sg13_lv_nmos w=0.6u l=0.13u
+xlan1 doneb dset vss vss sg13_lv_nmos w=0.6u l=0.13u        $ FO4.7 into 13.6 fF, tphl 149 ps at ss_cold by the inverter table, 0.6 um where the FO4 rule gives 0.7 um
 xlan2 doneb done vss vss sg13_lv_nmos w=0.3u l=0.13u
 xlbp1 ly clki vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xlbp2 done doneb ly vddp sg13_lv_pmos w=0.6u l=0.13u

@@ -19,17 +19,20 @@ def row(index):
         f"xa{index} wlb{index} wlen n{index}a vss sg13_lv_nmos w=0.9u l=0.13u"
         + note("wlen next to the output, since it arrives last"),
         f"xb{index} n{index}a pl{low} n{index}b vss sg13_lv_nmos w=0.9u l=0.13u"
-        + note("three in series at three times the unit width"),
+        + note("three in series at three times the unit width, FO4.6 into 6.6 fF, tphl 146 ps at ss_cold by the "
+               "inverter table"),
         f"xc{index} n{index}b ph{high} vss vss sg13_lv_nmos w=0.9u l=0.13u",
         f"xd{index} wlb{index} wlen vddp vddp sg13_lv_pmos w=1u l=0.13u"
-        + note("ends a read's word line: 8.5 fF of driver gates, FO3.5, tplh 120 ps at ss_cold (inverter FO4)"),
+        + note("ends a read's word line, FO2.8 into 6.6 fF of driver gates, tplh 87 ps at ss_cold by the "
+               "inverter table, 1 um where the FO4 rule gives 0.7 um"),
         f"xe{index} wlb{index} pl{low} vddp vddp sg13_lv_pmos w=0.4u l=0.13u"
         + note("predecoder pull-ups only reset the driver input"),
         f"xf{index} wlb{index} ph{high} vddp vddp sg13_lv_pmos w=0.4u l=0.13u",
         f"xg{index} wl{index} wlb{index} vddp vddp sg13_lv_pmos w=2u l=0.13u"
-        + note("32 access gates and 4.5 fF of wire, 0.1 ns rise at ss_cold"),
+        + note("32 access gates and 4.5 fF of wire, 16.2 fF, FO3.4 for a 0.1 ns rise, tplh 100 ps at ss_cold "
+               "by the inverter table"),
         f"xh{index} wl{index} wlb{index} vss vss sg13_lv_nmos w=2u l=0.13u"
-        + note("fall ends a read: 16 fF is FO1.7, tphl 68 ps at ss_cold (inverter FO2)"),
+        + note("fall ends a read, FO1.7 into 16.2 fF, tphl 60 ps at ss_cold by the inverter table"),
         f"xk{index} wl{index} clamp vss vss sg13_lv_nmos w=0.3u l=0.13u"
         + note("holds the floating word line in sleep, sinks only leakage"),
         "",
