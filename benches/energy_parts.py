@@ -114,9 +114,10 @@ def main():
                         ["xce", "xwe", "xa0"], "vddp"))
 
     includes = deck.command_includes()[:-1] + [str(copies)]
-    meters = [f"vmeter_{part} vdd {part} 0" for part in VDD_PARTS]
-    meters += [f"vmeter_{part} vddp {part} 0" for part in VDDP_PARTS]
-    saves = ["v(vdd)", "i(vdd)", "v(vddp)"] + [f"i(vmeter_{part})" for part in VDD_PARTS + VDDP_PARTS]
+    # 1 mohm meters: zero-volt sources in the supplies stalled the start from initial conditions
+    meters = [f"rmeter_{part} vdd {part} 1m" for part in VDD_PARTS]
+    meters += [f"rmeter_{part} vddp {part} 1m" for part in VDDP_PARTS]
+    saves = ["v(vdd)", "i(vdd)", "v(vddp)"] + [f"@rmeter_{part}[i]" for part in VDD_PARTS + VDDP_PARTS]
     text = deck.macro_deck("caybank read energy by part, 16 reads at 100 MHz", plans.ENERGY_OPERATIONS,
                            plans.ENERGY_WORDS, saves, includes=includes, extra=["* part meters"] + meters + [""],
                            measures=["wrdata parts.txt " + " ".join(saves)])
@@ -139,10 +140,9 @@ def main():
     def energy(current, voltage):
         return float(np.trapezoid(current[inside] * voltage[inside], time[inside])) / plans.ENERGY_READS * 1e12
 
-    # A source's current flows into its positive node, so a part draws minus it. The periphery parts
-    # are charged at VDD, header included, and the header current is taken out of the sleep
-    # controller's own.
-    current = {part: -table[f"i(vmeter_{part})"] for part in VDD_PARTS + VDDP_PARTS}
+    # A meter's current flows from the supply into the part. The periphery parts are charged at VDD,
+    # header included, and the header current is taken out of the sleep controller's own.
+    current = {part: table[f"@rmeter_{part}[i]"] for part in VDD_PARTS + VDDP_PARTS}
     current["vdd_sleep"] = current["vdd_sleep"] - sum(current[part] for part in VDDP_PARTS)
     parts = {part: energy(value, table["v(vdd)"]) for part, value in current.items()}
     total = -energy(table["i(vdd)"], table["v(vdd)"])

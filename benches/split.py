@@ -17,7 +17,7 @@ from caybank import column, deck, split, waves  # noqa: E402
 # supply as in a read. Each trial starts from the operating point, so no decision is left in the
 # amplifier nodes, and keeps the run's mismatch sample.
 RANGE_V = 0.05
-BISECTIONS = 7
+BISECTIONS = 6
 APPLY_NS = 0.1
 SENSE_NS = 0.6
 DECIDE_NS = 1.5
@@ -30,7 +30,7 @@ def read_deck(includes):
     return column.column_deck("caybank split at sense enable, full row and two full columns", includes,
                               [("read",)], 0, 1, ["v(vdd)", "v(sae)", "v(bl0)", "v(blb0)", "v(xslice.sa)", "v(xslice.sab)"],
                               "read.txt",
-                              stop=deck.START_NS + deck.PERIOD_NS / 2 + 2.5)
+                              stop=deck.START_NS + deck.PERIOD_NS / 2 + 1.5)
 
 
 def offset_deck(includes):

@@ -24,7 +24,7 @@ DATA = 0xA5
 PHASES_BEFORE_EDGE = [0.2, 0.5, 1.0, deck.PERIOD_NS - 0.1]
 # a release this long before the first edge must leave time for a full access
 SEARCH_HIGH_NS = 9.5
-BISECTIONS = 6
+BISECTIONS = 5
 WORDLINE_LIMIT_V = 0.1
 VDDP_COLLAPSED_V = 0.1
 

@@ -47,7 +47,8 @@ STOP_PS = 2 * HALF_PERIOD_PS
 STEP_PS = 1.0
 
 NGSPICE_TIMEOUT_S = 600
-MAX_PROCESSES = 2
+# never more ngspice runs than the cores this process may use
+MAX_PROCESSES = min(2, len(os.sched_getaffinity(0)))
 SIGNIFICANT_DIGITS = 4
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of caybank was reviewed before design by reviewers who had only the specification, the plan and the locked limits, and who worked concrete cases through it by reading and arithmetic. A second review of the plan and the specification added four cases (S1 to S4). Each case below held for the plan; its fix is in the architecture and the circuits, and the last column says whether the test or run that covers it exists yet.
+The plan of caybank was reviewed before design by reviewers who had only the specification, the plan and the locked limits, and who worked concrete cases through it by reading and arithmetic. A second review of the plan and the specification added four cases (S1 to S4). The first macro was then read as a designer would read it (every netlist and bench, the measurement code, the access waveforms at ss_cold) and its sign-off run again, and the plan was changed for sleep entry, sense timing and simulation cost; that review added cases R13 to R21. Each case below held for the plan or the first macro; its fix is in the architecture and the circuits, and the last column says whether the test or run that covers it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -108,4 +108,58 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - major
      - The sleep bench reads a mixed word and raises SLEEP within the transient, and compares DOUT with that word until the first read after wake-up.
      - sleep bench, bits_lost
+     - yes
+   * - R13
+     - The wake bench printed its spurious count and the sleep bench the VDDP drift, but no row read either, so a lost CE clear would still sign off. The release runs ran at ss_cold only and read back one word.
+     - major
+     - Rows of the project's own: wake_spurious and wake_access at ss_cold, ff_hot and fs_hot, and vddp_settled at ff_hot. After each release run all 256 cells are compared with what they must hold, which sees a stray write in any word without 32 more read cycles a run.
+     - wake bench at three corners, sleep bench
+     - yes
+   * - R14
+     - SLEEP rising 0.3 ns after the falling edge of a write clears CE and WE at once and can cut the word line mid-write; rising during a read, FORCE can close the output latch on an unresolved byte. Only one entry phase was simulated.
+     - major
+     - An entry window is published: SLEEP rises in a cycle whose rising edge registered CE low, with CE low at every edge until t_wake_setup after SLEEP falls. Both ends of the window are simulated, and SLEEP rising 0.3 ns after the falling edge of a write and of a read is simulated once and its effect recorded in the README.
+     - entry bench, sleep_entry row at ss_cold and ff_hot
+     - yes
+   * - R15
+     - The final wake run was not checked to fail at its first edge, and the figure was timed from the latest failing interval, short of the boundary.
+     - minor
+     - The bench fails if the final run's first read worked, and counts the figure from the least working interval. The search and its timed runs use one recipe, since the boundary moves with the tolerance.
+     - wake bench
+     - yes
+   * - R16
+     - Sense enable fired at 545 to 700 mV of split and the word line stayed on until the reset, so every read discharged 16 bitlines to 0 V.
+     - minor (margin)
+     - The read word line is closed from the replica word line and sense enable fires just after it, at 170 to 200 mV of split, at least twelve offset sigmas at every corner.
+     - access, split and energy rows
+     - yes
+   * - R17
+     - The 200 CPU-minute budget could not be met with the first levers: about 380 iterations a cycle at 16.9 ms made 130 to 180 CPU minutes for the march alone.
+     - critical
+     - End-of-phase sequences once a corner, the offset by bisection, no more ngspice runs than cores, a shared register clock with leaner registers, one set of forced slice gates, resistive pin drivers in function decks and inputs changing with the falling edge. The final CI is timed on two cores.
+     - final CI pinned to two cores, recorded in the README
+     - yes
+   * - R18
+     - With uic every node without an initial condition starts at 0 V: a 0 V header gate turns the header on in a deck meant to start asleep, and 0 V word-line driver inputs raise every word line.
+     - critical
+     - Initial conditions on every node that sets the mode (sleep controller, VDDP, word-line driver inputs, bitlines, registers, the reset latch, the replica and output latches). A deck fails if a preloaded cell has changed or a word line is above 0.1 V at the end of the lead-in, and the wake bench fails if VDDP is above 0.1 V at the release.
+     - start check in every macro and column deck, wake bench
+     - yes
+   * - R19
+     - One reset cannot close a read's word line at sense enable, keep sense enable on for the latch and keep the write pulse.
+     - major
+     - Three ends: the read word line closed from the replica word line's NAND output, the reset latch ending sense enable and the output latch, the write word line ended by the reset as before.
+     - access and write_margin rows, bitline swing recorded at tt and ss_cold
+     - yes
+   * - R20
+     - The planted sense-enable fault named no row that could fail, since the model takes the same patched control in its block runs.
+     - major
+     - A row of the project's own on the model's split at sense enable in offset sigmas at every corner, which the fault fails.
+     - faults check
+     - no, comes with the model
+   * - R21
+     - The wake equation left out t_ce, the delay from READY to the CE clear's release, and an edge inside t_ce drops a write silently.
+     - minor
+     - t_ce is printed by the wake bench and named in the README beside t_ready, and a write is presented at the least working interval and must land.
+     - wake bench (t_ce_ns, least-interval write)
      - yes
