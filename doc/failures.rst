@@ -67,3 +67,8 @@ Planted faults that were not caught
 -----------------------------------
 
 In the first whole sign-off neither planted fault was caught. With the access devices widened from 0.2 to 0.7 um the read SNM at fs_hot still came to about 104 mV, above the 60 mV limit, so the fault now types the width as 1.2 um, which leaves about 60 mV nominal and fails at mean minus 3 sigma. With the word-line enable taken from CLK the read happened in the high phase and DOUT already held the expected byte at the falling edge, which the access measurement treated as an error, so the run crashed instead of the row failing. An output that has left the complement before the falling edge now gives the period, 10 ns, like a read that never arrives.
+
+A planted fault that stopped failing its row
+--------------------------------------------
+
+With the read word line closed from the replica, the planted fault that takes the word-line enable from CLK no longer fails read_access. The replica still fires from the falling edge, so sense enable reads the split that the word line left on the bitlines in the high phase, and DOUT arrived 0.79 ns after the falling edge at tt and 1.28 ns at ss_cold. The word line now fights the precharge devices for the whole high phase, and the read energy at tt rose from 1.59 to 7.15 pJ. The fault is now held to read_energy, and the write bench stops on it with no word-line pulse in the low phase, which is a crash rather than a catch.
