@@ -150,6 +150,7 @@ def main():
         print(f"{name.replace(' ', '_').replace(',', '')}_pj = {sum(parts[member] for member in members):.4f}")
     print(f"unmetered_pj = {total - sum(parts.values()):.4f}")
     print(f"e_read_pj = {total:.4f}")
+    print(f"reruns = {deck.reruns(folder)}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0
 

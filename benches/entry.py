@@ -119,6 +119,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"reruns = {deck.reruns(folder)}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0
 

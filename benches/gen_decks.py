@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the plain macro decks of benches/ (access, energy, sleep) from caybank.plans."""
+"""Types out the plain macro decks of benches/ (access, energy) from caybank.plans."""
 
 import sys
 from pathlib import Path
@@ -38,18 +38,7 @@ def energy():
         measures=measures)
 
 
-def sleep():
-    marks = plans.sleep_marks()
-    saves = ["v(vdd)", "i(vdd)", "v(xmacro.vddp)", "v(clk)"] + DOUTS
-    # the clock-stopped stretch needs long steps, so the step limit is 20 ns
-    return deck.macro_deck(
-        "caybank sleep current and retention, ff_hot\n" + HEADER,
-        plans.sleep_sequence(), plans.SLEEP_WORDS, saves, includes=CELLS,
-        sleep_edges=[(marks["enter"], 1), (marks["release"], 0)], solver="function", step_ns=20,
-        measures=["wrdata sleep.txt " + " ".join(saves)])
-
-
-DECKS = {"access.sp": access, "energy.sp": energy, "sleep.sp": sleep}
+DECKS = {"access.sp": access, "energy.sp": energy}
 
 
 def main():

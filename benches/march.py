@@ -71,6 +71,7 @@ def main():
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"bit_errors = {total}")
     print(f"cycles = {cycles}")
+    print(f"reruns = {deck.reruns(folder)}")
     print(f"cpu_s_per_cycle = {seconds / cycles:.2f}")
     return 0
 

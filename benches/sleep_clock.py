@@ -82,6 +82,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print(f"reruns = {deck.reruns(folder)}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0
 

@@ -101,6 +101,7 @@ def main():
     print(f"split_at_amplifier_mv = {inside * 1e3:.2f}")
     print(f"offset_per_split = {offset / value:.5f}")
     print(f"offset_per_amplifier_split = {offset / inside:.5f}")
+    print(f"reruns = {deck.reruns(folder)}")
     print(f"cpu_s = {seconds:.0f}")
     return 0
 

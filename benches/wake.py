@@ -151,6 +151,7 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     print(f"spurious = {spurious}")
     print(f"access_errors = {wrong}")
+    print(f"reruns = {deck.reruns(folder)}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0
 

@@ -39,6 +39,7 @@ def main():
     print(f"write_1_ps = {margins[0] * 1e3:.1f}")
     print(f"write_0_ps = {margins[1] * 1e3:.1f}")
     print(f"margin_ps = {min(margins) * 1e3:.1f}")
+    print(f"reruns = {deck.reruns(folder)}")
     print(f"cpu_s = {seconds:.0f}")
     return 0
 

@@ -307,17 +307,44 @@ class SimulationError(RuntimeError):
 LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 
+# A Newton iterate can diverge to NaN where the sense amplifiers regenerate, since PSP through OSDI has
+# no voltage limiting, and every retry then starts from it. A deck that stops that way is run once more
+# with the truncation-error tolerance at 1 instead of 7, which keeps the steps short there.
+RERUN_OPTION = "trtol=1"
+
+
 def run(folder, text):
     """Writes a deck into its own run folder and runs ngspice on it to the end, logging to run.log.
-    A non-zero exit or an error in the log raises SimulationError."""
+    A deck that stops with a time step too small is run once more with RERUN_OPTION, its first log
+    kept as first.log. Returns the number of reruns (0 or 1). A non-zero exit or an error in the
+    log of the last run raises SimulationError."""
     folder.mkdir(parents=True, exist_ok=True)
+    error = attempt(folder, text)
+    if error is None:
+        return 0
+    if "timestep too small" not in error.lower() or "\n.options " not in text:
+        raise SimulationError(f"ngspice failed in {folder}: {error}")
+    (folder / "run.log").rename(folder / "first.log")
+    error = attempt(folder, text.replace("\n.options ", f"\n.options {RERUN_OPTION} ", 1))
+    if error is not None:
+        raise SimulationError(f"ngspice failed in {folder} on its rerun with {RERUN_OPTION}: {error}")
+    return 1
+
+
+def reruns(folder):
+    """Reruns made under a bench's folder, one first.log each."""
+    return len(list(Path(folder).rglob("first.log")))
+
+
+def attempt(folder, text):
+    """One ngspice run of text in folder; the reason it failed, or None."""
     (folder / "deck.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
         code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     found = LOG_ERROR.search((folder / "run.log").read_text())
     if code != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {code}"
-        raise SimulationError(f"ngspice failed in {folder}: {reason}")
+        return found.group(0).strip() if found else f"exit code {code}"
+    return None
 
 
 def cell_state_lines(cells, from_ns, to_ns):

@@ -1,6 +1,6 @@
 """Sleep current, VDDP drift and bits lost, from a sleep run."""
 
-import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -48,19 +48,30 @@ def measure(table):
     return current * 1e6, drift, vddp_stop, lost_held + lost_array
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of a sleep run")
-    parser.add_argument("folder", type=Path)
-    arguments = parser.parse_args(argv)
+def sleep_deck(includes):
+    """The sleep run: a read, sleep entry, a clock-stopped settle with 20 ns steps, the current window
+    with the clock and pins toggling, wake-up and a read of every word."""
+    marks = plans.sleep_marks()
+    saves = ["v(vdd)", "i(vdd)", "v(xmacro.vddp)", "v(clk)"] + [f"v({name})" for name in deck.OUTPUTS]
+    return deck.macro_deck(
+        "caybank sleep current and retention", plans.sleep_sequence(), plans.SLEEP_WORDS, saves,
+        includes=includes, sleep_edges=[(marks["enter"], 1), (marks["release"], 0)], solver="function",
+        step_ns=20, measures=["wrdata sleep.txt " + " ".join(saves)])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        current, drift, vddp, lost = measure(waves.read(arguments.folder / "sleep.txt"))
-    except (waves.WaveError, readback.SequenceError, KeyError) as error:
+        deck.run(folder, sleep_deck(deck.command_includes()))
+        current, drift, vddp, lost = measure(waves.read(folder / "sleep.txt"))
+    except (deck.SimulationError, waves.WaveError, readback.SequenceError, KeyError) as error:
         print(f"sleep: {error}", file=sys.stderr)
         return 1
     print(f"i_sleep_ua = {current:.4f}")
     print(f"vddp_window_v = {vddp:.4f}")
     print(f"vddp_drift_mv_per_us = {drift:.4f}")
     print(f"bits_lost = {lost}")
+    print(f"reruns = {deck.reruns(folder)}")
     return 0
 
 

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from caybank import deck
@@ -98,3 +100,45 @@ def test_function_pins_through_a_resistor_and_timing_pins_through_a_buffer():
     assert buffered[1].endswith("sg13g2_buf_4")
     assert not deck.RECIPES["function"].buffered_pins and deck.RECIPES["timing"].buffered_pins
     assert "reltol" not in deck.RECIPES["function"].options
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: stops with a time step too small unless the deck carries the rerun option
+if grep -q "{marker}" deck.sp; then echo "No. of Data Rows : 10"; exit 0; fi
+echo "doAnalyses: TRAN:  Timestep too small; time = 5.28857e-07"
+exit {code}
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, marker, code=0):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(marker=marker, code=code))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+
+
+def test_a_deck_that_stops_is_rerun_once_with_the_tighter_truncation_tolerance(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, deck.RERUN_OPTION)
+    folder = tmp_path / "run"
+    assert deck.run(folder, "title\n.options method=gear klu\n.end\n") == 1
+    assert (folder / "first.log").is_file()
+    assert f".options {deck.RERUN_OPTION} method=gear" in (folder / "deck.sp").read_text()
+
+
+def test_a_rerun_that_stops_again_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "never in a deck")
+    with pytest.raises(deck.SimulationError, match="rerun"):
+        deck.run(tmp_path / "run", "title\n.options method=gear klu\n.end\n")
+
+
+def test_other_errors_are_not_rerun(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "ngspice").write_text("#!/bin/sh\necho 'Error: unknown subckt'\nexit 0\n")
+    (bin_folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    with pytest.raises(deck.SimulationError, match="unknown subckt|Error"):
+        deck.run(tmp_path / "run", "title\n.options method=gear klu\n.end\n")
+    assert not (tmp_path / "run" / "first.log").exists()

@@ -1,0 +1,80 @@
+Sleep records
+=============
+
+In sleep the PMOS header cuts the periphery rail VDDP, while the array, the sleep controller, the slice drive and the output latches stay on VDD. No clocked element is on VDD and every input pin enters an inverter gate on VDDP, so once VDDP has collapsed neither a running clock nor a pin left at mid-rail should draw current from VDD. At wake-up the header width sets how fast VDDP comes back, and with it READY and the first access. Three records check these points outside CI.
+
+Records
+-------
+
+``make sleep_records`` runs ``signoff sim`` on the configuration ``records/records.toml`` at ff_hot (ff, 1.32 V, 85 C) and ss_cold (ss, 1.08 V, -20 C). Each deck is typed out by the deck writer, starts from initial conditions and keeps its start check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Corner
+     - What runs
+     - Bound
+   * - Clock stopped
+     - ff_hot
+     - The sleep bench's read, sleep entry and 30 us settle, followed by its 120 ns current window with CLK held low and the inputs still.
+     - Within 5% of the sleep bench's current, which is taken with CLK at 100 MHz and the inputs toggling.
+   * - Clock at mid-rail
+     - ff_hot
+     - The same sleep with CLK held at VDD/2 (0.66 V) from 19 ns after SLEEP rises to the end of the window.
+     - Within 5% of the clock-stopped current.
+   * - Halved header
+     - ss_cold
+     - The wake bench with its search, on a copy of the sleep controller whose header is 20 um in 4 fingers instead of 40 um in 8. The copy is typed out into the build folder at each run.
+     - Wake time above that of the same bench on the normal header.
+
+Results
+-------
+
+The figures are from one run of ``make sleep_records`` on commit 3b50ef8 (2026-12-25, the records run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sleep current
+     - VDDP in the window
+     - Against its reference
+   * - Sleep bench, CLK at 100 MHz
+     - 0.8888 uA
+     - 0.052 V
+     -
+   * - Clock stopped
+     - 0.8723 uA
+     - 0.062 V
+     - -1.9%, met
+   * - Clock at mid-rail
+     - 0.8724 uA
+     - 0.066 V
+     - 0.0%, met
+
+.. list-table::
+   :header-rows: 1
+
+   * - Header
+     - Wake time
+     - t_ready
+     - t_ce
+     - Least release-to-edge interval
+   * - 40 um, 8 fingers
+     - 18.39 ns
+     - 1.260 ns
+     - 0.851 ns
+     - 2.078 ns
+   * - 20 um, 4 fingers
+     - 18.74 ns
+     - 1.500 ns
+     - 0.858 ns
+     - 2.375 ns
+
+With the clock running VDDP rests 10 mV lower than with it stopped, and the current is 1.9% higher. A clock held at mid-rail leaves the current unchanged to three digits. Halving the header delays READY by 0.24 ns and moves the least interval, and so the wake time, by 0.30 and 0.35 ns.
+
+Not run
+-------
+
+The records stop at the end of the current window, so no bits are read back after them. The mid-rail clock was applied at CLK alone and at ff_hot alone, and the halved header was run at ss_cold only.
