@@ -58,13 +58,12 @@ def run_case(folder, name):
     enter = times[cycle] + offset
     release = times[len(operations) - 2] + deck.PERIOD_NS / 2 + RELEASE_AFTER_FALL_NS
     stop = times[-1] + 0.1
-    cells = deck.macro_cells(base_words())
     saves = ["v(vdd)"] + [f"v(dout{bit})" for bit in range(BITS)]
     text = deck.macro_deck(f"caybank sleep entry, {name}", operations, base_words(), saves,
                            sleep_edges=[(enter, 1), (release, 0)], solver="function",
                            includes=deck.command_includes(), stop_ns=stop, dout=READ_DATA ^ 0xFF,
-                           measures=["wrdata entry.txt " + " ".join(saves)]
-                           + deck.cell_state_lines(cells, stop - 1.0, stop - 0.1))
+                           measures=["wrdata entry.txt " + " ".join(saves)],
+                           state_window=(stop - 1.0, stop - 0.1))
     deck.run(folder, text)
     table = waves.read(folder / "entry.txt")
     states = deck.cell_states((folder / "run.log").read_text())

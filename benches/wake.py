@@ -49,13 +49,12 @@ def run(folder, interval, first, reads_after, solver="function"):
     release = edge - interval
     saves = ["v(vdd)", "v(xmacro.ready)", "v(xmacro.vddp)", "v(xmacro.xcontrol.clrce)"]
     saves += [f"v(dout{bit})" for bit in range(BITS)] + [f"v(xmacro.wl{row})" for row in range(ROWS)]
-    cells = deck.macro_cells(base_words())
     text = deck.macro_deck(
         f"caybank wake, release {interval:.3f} ns before an edge", operations, base_words(), saves,
         initial_sleep=1, sleep_edges=[(release, 0)], solver=solver, includes=deck.command_includes(),
         buffered_pins=False,
         stop_ns=stop, dout=DATA ^ 0xFF,
-        measures=["wrdata wake.txt " + " ".join(saves)] + deck.cell_state_lines(cells, stop - 1.0, stop - 0.1))
+        measures=["wrdata wake.txt " + " ".join(saves)], state_window=(stop - 1.0, stop - 0.1))
     deck.run(folder, text)
 
     table = waves.read(folder / "wake.txt")

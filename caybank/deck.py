@@ -1,4 +1,4 @@
-"""Decks of the whole macro: pins driven through kit buffers, DOUT into register loads.
+"""Decks of the whole macro: pins driven through kit buffers or resistors, DOUT into register loads.
 
 A sequence is a list of steps, one a clock cycle, except ("gap", ns) which holds the clock low:
 ("idle",), ("read", word), ("write", word, data), and ("asleep", word, data, write), an access
@@ -19,7 +19,7 @@ EDGE_NS = 0.1
 # inputs change at the falling edge before the rising edge they are registered on, so their
 # activity shares the busy window of the read or write in flight
 SETUP_NS = 5.0
-# the first rising edge, after an idle lead-in that lets the operating point settle
+# the first rising edge, after a lead-in that lets the start from initial conditions settle
 START_NS = 3.0
 
 # blocks above the listed cells, which a command bench includes from the project itself
@@ -43,7 +43,8 @@ OUTPUTS = [f"dout{i}" for i in range(BITS)]
 # Timing runs keep a tight tolerance and drive the pins through kit buffers. Function runs only need
 # levels, take up to 1 ns steps between edges, and drive the pins from a pwl through a resistor, which
 # saves about an eighth of their iterations. A relative tolerance looser than 1e-3 reads wrong data
-# silently, and the trapezoidal rule from initial conditions diverged to NaN in a sense window at sf_cold.
+# silently, and the trapezoidal rule from initial conditions diverged to NaN in a sense window at tt
+# and sf_cold.
 @dataclass(frozen=True)
 class Recipe:
     options: str
@@ -61,6 +62,9 @@ PIN_OHMS = 200
 # up to about 0.6 V for the first 0.1 ns, so the first part of the lead-in is not judged.
 CHECK_FROM_NS = START_NS - 1.0
 CHECK_TO_NS = START_NS - 0.1
+# A window judged over the saved time points needs points inside it, and a function run steps up to
+# 1 ns: a flat pwl with a corner at each end of every window puts a break point there.
+MARK_NODE = "marks"
 WORDLINE_LOW_V = 0.1
 
 
@@ -241,6 +245,7 @@ def start_check(cells, wordlines):
     """Control lines that fail the run if, at the end of the lead-in, a preloaded cell has lost its
     value or a word line is above 0.1 V. cells maps a cell instance to its stored value."""
     lines = [f"let lead = (time ge {CHECK_FROM_NS:.3f}e-9) & (time le {CHECK_TO_NS:.3f}e-9)",
+             "if vecmax(lead) lt 0.5", "echo Error: no time point in the lead-in's check window", "end",
              "let supply = v(vdd)[0]", "let changed = 0"]
     for cell, value in cells.items():
         difference = f"(v({cell}.q) - v({cell}.qb))"
@@ -266,12 +271,20 @@ def macro_cells(words):
 MACRO_WORDLINES = [f"xmacro.wl{row}" for row in range(ROWS)]
 
 
+def marks(windows):
+    """A flat source whose corners put a break point at each end of each (from_ns, to_ns) window."""
+    corners = sorted({round(t, 3) for window in windows for t in window})
+    return [f"vmarks {MARK_NODE} 0 pwl(0 0 " + " ".join(f"{t:.3f}n 0" for t in corners) + ")"]
+
+
 def macro_deck(title, operations, words, saves, measures=(), sleep_edges=(), initial_sleep=0,
-               stop_ns=None, solver="timing", step_ns=None, includes=(), extra=(), dout=0, buffered_pins=None):
+               stop_ns=None, solver="timing", step_ns=None, includes=(), extra=(), dout=0, buffered_pins=None,
+               state_window=None):
     """A whole deck of the macro, started from initial conditions (uic). includes are .include lines
     (a plain deck names the cells it uses; a command bench names the header and netlist that signoff
     gives it). dout is the byte that the output latches hold at the start. buffered_pins overrides the
-    recipe's pin drivers."""
+    recipe's pin drivers. state_window (from_ns, to_ns), if given, echoes every cell's state over it
+    after the measures (see cell_state_lines)."""
     waves = pin_waveforms(operations, sleep_edges, initial_sleep=initial_sleep)
     stop = stop_ns if stop_ns is not None else starts(operations)[-1] + 1.0
     recipe = RECIPES[solver]
@@ -285,11 +298,15 @@ def macro_deck(title, operations, words, saves, measures=(), sleep_edges=(), ini
     lines += ["* pattern in the cells"] + preload(words) + [""]
     lines += ["* mode and output latches"] + start_state(bool(initial_sleep), dout) + [""]
     lines += list(extra)
+    windows = [(CHECK_FROM_NS, CHECK_TO_NS)] + ([state_window] if state_window else [])
+    lines += ["* break points at the ends of the judged windows"] + marks(windows) + [""]
     lines += [recipe.options, f".tran {step}n {stop:.3f}n uic", ""]
     cells = macro_cells(words)
     lines += control(list(dict.fromkeys(list(saves) + start_saves(cells, MACRO_WORDLINES))))
     lines += start_check(cells, MACRO_WORDLINES)
     lines += list(measures)
+    if state_window:
+        lines += cell_state_lines(list(cells), *state_window)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -350,7 +367,9 @@ def attempt(folder, text):
 def cell_state_lines(cells, from_ns, to_ns):
     """Control lines that echo 'cell NAME LEVEL' for each cell, LEVEL being the mean of v(q) - v(qb)
     over [from_ns, to_ns] as a fraction of the supply."""
-    lines = [f"let window = (time ge {from_ns:.3f}e-9) & (time le {to_ns:.3f}e-9)", "let supply = v(vdd)[0]"]
+    lines = [f"let window = (time ge {from_ns:.3f}e-9) & (time le {to_ns:.3f}e-9)",
+             "if vecmax(window) lt 0.5", "echo Error: no time point in the cell-state window", "end",
+             "let supply = v(vdd)[0]"]
     for cell in cells:
         lines.append(f"let level = mean((v({cell}.q) - v({cell}.qb)) * window) / mean(window) / supply")
         lines.append(f"echo cell {cell} $&level")

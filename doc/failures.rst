@@ -72,3 +72,8 @@ A planted fault that stopped failing its row
 --------------------------------------------
 
 With the read word line closed from the replica, the planted fault that takes the word-line enable from CLK no longer fails read_access. The replica still fires from the falling edge, so sense enable reads the split that the word line left on the bitlines in the high phase, and DOUT arrived 0.79 ns after the falling edge at tt and 1.28 ns at ss_cold. The word line now fights the precharge devices for the whole high phase, and the read energy at tt rose from 1.59 to 7.15 pJ. The fault is now held to read_energy, and the write bench stops on it with no word-line pulse in the low phase, which is a crash rather than a catch.
+
+A judged window with no time point in it
+----------------------------------------
+
+The landed sign-off of commit e0d78be stopped on the entry bench at ss_cold: each cell's state was the mean of v(q) - v(qb) over the time points between 1.0 and 0.1 ns before the end, and a function run, which steps up to 1 ns between edges, had no point in that 0.9 ns, so ngspice divided by zero for all 256 cells. The same holes could have emptied the start check's window at the end of the lead-in, where an empty window would have passed silently. Every macro deck now has a flat pwl source with a corner at each end of each judged window, which puts a break point there, and both windows echo an error when they hold no point. The entry bench's window_early deck at ss_cold then ran through with all 256 cells reported.
