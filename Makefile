@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views tables test signoff snm300 crossings sleep_records energy_parts clean
+.PHONY: all views tables test signoff snm300 crossings sleep_records energy_parts register_timing clean
 
 all: views tables
 
@@ -46,6 +46,11 @@ sleep_records:
 # read energy by part at tt, outside CI
 energy_parts:
 	signoff sim records/records.toml energy_parts --corner tt --out $(RECORDS)/energy_parts | tee $(RECORDS)/energy_parts.txt
+
+# setup and hold of the input registers at the five corners, for the port table, outside CI
+register_timing:
+	signoff sim records/records.toml register_timing --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 \
+		--out $(RECORDS)/register_timing | tee $(RECORDS)/register_timing.txt
 
 clean:
 	rm -rf build
