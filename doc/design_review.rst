@@ -23,7 +23,7 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - Sign-off CPU time. About 2,500 PSP instances at about 12 ms a Newton iteration and 500 steps a cycle give 18 to 24 s a cycle, so one march corner could take over an hour.
      - critical
      - A budget of 200 CPU minutes and 5 s a macro cycle, measured first. The march runs one deck a pattern at once, saves only the nodes it needs, and faults aim at short rows.
-     - seconds per cycle printed by the march bench, whole sign-off timed (still over budget: 14.5 s a cycle at tt, 13.2 s at ss_cold, 574 CPU minutes)
+     - seconds per cycle printed by the march bench, whole sign-off timed (still over budget: in run 3, pinned to two cores, 8.5 s a cycle at tt and 13.1 s at ss_cold, 250 CPU minutes and 129 minutes of wall time; listed in the pending list)
      - yes
    * - R3
      - DOUT already at the expected level, so a timed read measured 0 ns, and a read that never arrived voided the run instead of failing the row.

@@ -3,52 +3,110 @@
 caybank is a 32-word by 8-bit clocked SRAM macro for the IHP SG13G2 process, built as the packet buffer of a duty-cycled low-power radio. The address and data are registered on the rising edge of a 100 MHz clock, the read completes in the low phase of the same cycle, and a power-gated sleep keeps all 256 bits while the periphery is switched off. Every block is a transistor netlist of the kit's 1.2 V sg13_lv devices, simulated in ngspice.
 
 ```
-           CLK CE WE ADDR[4:0] DIN[7:0]           SLEEP
-                │        │                           │
-      ┌─────────▼────────▼────────┐          ┌───────▼────────┐
-      │ control (VDDP)            │◄─ READY ─┤ sleep_ctrl     │
-      │ CE, WE, ADDR[0] registers │          │ PMOS header,   │
-      │ clock phases, SAE delay,  │          │ VDDP decap,    │
-      │ self-timed reset          │          │ rail-ready     │
-      └──┬─────────────┬──────────┘          └───────┬────────┘
-         │ WLEN        │ PREB SAE YSEL WEN           │ CLAMP FORCE
-  ┌──────▼───────┐  ┌──▼───────────────────────────────────────┐
-  │ row_decoder  │  │ array: 16 x 16 bitcell (VDD)             │
-  │ 2 predecoder ├──► WL[15:0]                                 │
-  │ 16 WL driver │  ├──────────────────────────────────────────┤
-  │ WL clamps    │  │ sense_slice x 8: precharge, 2:1 mux,     │
-  └──────────────┘  │ latch SA, write driver, output latch     │
-   ADDR[4:1], DIN   └────────────────────┬─────────────────────┘
-   registers (dff)                       ▼ DOUT[7:0]
+        CLK CE WE ADDR[4:0] DIN[7:0]                  SLEEP
+           │        │                                   │
+ ┌─────────▼────────▼────────┐                  ┌───────▼────────┐
+ │ register_clock, 15 input  │                  │ sleep_ctrl     │
+ │ registers (VDDP)          │                  │ PMOS header,   │
+ ├───────────────────────────┤                  │ VDDP decap,    │
+ │ control (VDDP)            │◄──── READY ──────┤ rail-ready     │
+ │ clock phases, replica     │                  └───────┬────────┘
+ │ word line, SAE, reset     │                          │ CLAMP FORCE
+ └──┬─────────────┬──────────┘                          │
+    │ WLEN        │ PREB YSEL SAE WEN     ┌─────────────▼────────────┐
+ ┌──▼───────────┐ └──────────────────────►│ slice_drive (VDD)        │
+ │ row_decoder  │                         │ forced PG YS ISO LE      │
+ │ 2 predecoder │  ┌──────────────────────┴──────────────────────────┐
+ │ 16 WL driver ├──► array: 16 x 16 bitcell (VDD)                   │
+ │ WL clamps    │  ├─────────────────────────────────────────────────┤
+ └──────────────┘  │ sense_slice x 8: precharge, 2:1 mux, isolation, │
+                   │ latch SA, write driver, output latch            │
+                   └────────────────────────┬────────────────────────┘
+                                            ▼ DOUT[7:0]
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout yet) and names the run that made it. The schematic devices carry junction areas, which the kit's sg13_lv models compute from the width when none is given: in the netlist that runs, the cell pull-down of 0.55 um gets as = ad = 0.187 um2 and ps = pd = 1.78 um (`show` in ngspice at tt).
-
-Run 2 is the whole sign-off of commit b0d630b on a clean clone (`.ci/run`, 2026-12-24). Figures from other runs say so.
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout yet) and names the run that made it. Run 3 is the whole sign-off of commit 9ad432e on a clean clone (`.ci/run` with an empty HOME, pinned to two cores, 2026-12-25). The records run is `make crossings`, `make sleep_records` and `make energy_parts` on commit 3b50ef8, whose circuit is that of run 3.
 
 | Row | Limit | Figure (schematic) | Corner | Run |
 |---|---|---|---|---|
-| read_access | at most 4 ns | 1.48 ns (0.91 tt, 0.65 ff_hot, 1.17 sf_cold, 1.18 fs_hot) | ss_cold | run 2 |
-| read_access_slow (stretch) | at most 3 ns | 1.48 ns | ss_cold | run 2 |
-| function_typical | 0 bit errors | 0 of 864 bits read | tt | run 2 |
-| function_corners | 0 bit errors | 0 at every corner; at sf_cold all three decks and at fs_hot one stopped with a time step too small and passed on their rerun at a relative tolerance of 1e-4 | all | run 2 |
-| read_snm | mean - 3 sigma at least 60 mV | 174.5 mV (30 samples; 213 to 242 mV at the other corners) | fs_hot | run 2 |
-| read_snm, 300 samples | recorded outside CI | 173.6 mV | fs_hot | `make snm300` |
-| bitline_split | sigma(offset / split) at most 1/6 | 0.0151, a split of 66 offset sigmas | sf_cold | run 2 |
-| sleep_current | at most 1.5 uA | 0.98 uA, VDDP resting at 0.05 V and moving 0.13 mV/us | ff_hot | run 2 |
-| sleep_retention | 0 bits lost | 0 | ff_hot | run 2 |
-| wake_time | at most 20 ns | 18.52 ns (t_ready 1.38 ns) | ss_cold | run 2 |
-| read_energy | at most 2 pJ | 1.88 pJ | tt | run 2 |
-| write_margin (own row) | mean - 3 sigma above 0 ps | 635 ps (20 samples, least 649 ps) | sf_cold | run 2 |
-| model_agreement | within 15% | not built yet | tt | |
+| read_access | at most 4 ns | 1.32 ns (0.82 tt, 0.59 ff_hot, 1.05 sf_cold, 1.06 fs_hot) | ss_cold | run 3 |
+| read_access_slow (stretch) | at most 3 ns | 1.32 ns | ss_cold | run 3 |
+| function_typical | 0 bit errors | 0 of 800 bits read (100 reads) | tt | run 3 |
+| function_corners | 0 bit errors | 0 at every corner; one deck (the inverse pattern at ss_cold) stopped with a time step too small and passed on its rerun at trtol 1 | all | run 3 |
+| read_snm | mean - 3 sigma at least 60 mV | 174.5 mV (30 samples; 213 to 242 mV at the other corners) | fs_hot | run 3 |
+| read_snm, 300 samples | recorded outside CI | 173.6 mV | fs_hot | `make snm300` (on the bitcell of run 2, unchanged since) |
+| bitline_split | sigma(offset / split) at most 1/6 | 0.0634, a split of 15.8 offset sigmas (0.053 to 0.063 at the other corners) | ff_hot | run 3 |
+| sleep_current | at most 1.5 uA | 0.889 uA, VDDP resting at 0.052 V | ff_hot | run 3 |
+| sleep_retention | 0 bits lost | 0 | ff_hot | run 3 |
+| wake_time | at most 20 ns | 18.39 ns | ss_cold | run 3 |
+| read_energy | at most 2 pJ | 1.594 pJ | tt | run 3 |
+| write_margin (own row) | mean - 3 sigma above 0 ps | 673 ps (20 samples) | sf_cold | run 3 |
+| wake_spurious (own row) | 0 word lines above 0.1 V before READY, 0 array changes other than a whole write after it | 0 at each corner | ss_cold, ff_hot, fs_hot | run 3 |
+| wake_access (own row) | 0 wrong reads after a release, 0 writes dropped at the least interval | 0 at each corner | ss_cold, ff_hot, fs_hot | run 3 |
+| sleep_entry (own row) | 0 cells, held DOUT samples or reads wrong at either end of the entry window | 0 at each corner | ss_cold, ff_hot | run 3 |
+| vddp_settled (own row) | collapsed VDDP drifting at most 1 mV/us either way | -0.167 mV/us | ff_hot | run 3 |
+| model_agreement | within 15% | not measured: the model is not built yet (pending) | tt | |
 
-The split bench agrees with v(BL) - v(BLB) at SAE in the access bench within 0.4% (697.5 against 695.2 mV at tt, 633.1 against 632.5 mV at ss_cold), from the split bench run by hand without mismatch and `signoff sim` of the access bench.
+The split bench also prints the split at the amplifier nodes, which lag the bitlines through the mux and isolation devices and hold 0.72 to 0.82 of the bitline split at sense enable (in run 3, the mean over the 20 samples of each corner was 202 / 149 mV at tt, 202 / 150 mV at ss_cold, 178 / 140 mV at ff_hot, 174 / 142 mV at sf_cold and 194 / 140 mV at fs_hot, bitlines / amplifier nodes). The offset that the bench bisects is applied to the bitlines and settles through the same devices, so it is referred to the bitlines.
 
-The first rising edge with CE high must come at least t_wake_setup = 2.5 ns after SLEEP falls. At ss_cold t_ready is 1.38 ns and the CE register leaves clear 0.66 ns after READY, and in run 2 the shortest release-to-edge interval at which that edge read correctly was 2.03 ns.
+### Read timing at ss_cold
 
-Simulation cost is over its budget of 5 s a macro cycle and 200 CPU minutes. In run 2 the march printed 14.5 CPU seconds a cycle at tt and 13.2 s at ss_cold (one thread a run, with about 20 runs sharing 8 cores), and 38.6 and 21.9 s at sf_cold and fs_hot, where decks were rerun. The whole CI run took 89 minutes of wall time and 574 CPU minutes, 2.9 times the budget: march 377, split 94, access 34, wake 21, sleep 16, energy 15, write 15 and snm 2 CPU minutes (for the plain decks, the wall time of each run under that load). Gear integration at a relative tolerance of 1e-3 with a 0.5 ns step limit, KLU, saving only the outputs and running the three patterns at once were tried. A looser tolerance of 2e-3 or a larger truncation-error tolerance gained only 10 to 17% on a 13-cycle deck, and about 0.2 s of every Newton iteration goes into the PSP evaluation of some 2,900 devices.
+These figures come from the column deck (one slice on a full row and its two full columns, driven by the real control, registers and decoders) of the sense-timing rework on 2026-12-25, at ss_cold unless named, with no mismatch.
+
+| Figure | Value |
+|---|---|
+| falling CLK to word line 50% | 0.54 ns |
+| word line open (50% to 50%), read | 0.20 ns |
+| word line to sense enable | 0.24 ns |
+| split at sense enable, bitlines / amplifier | 196 / 144 mV (170 / 138 mV at sf_cold) |
+| bitline swing when the word line is below 10% | 214 mV at ss_cold, 227 mV at tt |
+| sense enable width | 0.89 ns |
+| sense enable to DOUT | 0.52 ns |
+| word line below 10% before the next edge | 4.09 ns after a read, 3.06 ns after a write |
+| bitline recovery after a full-swing write, within 10% / 1% | 0.68 / 1.33 ns |
+| write margin, no mismatch, sf_cold | 755 ps |
+
+### Read energy by part
+
+From the records run at tt (`make energy_parts`): the energy bench's 16 reads on a copy of the macro whose blocks draw their supplies through 1 mohm meters. The periphery parts are counted at VDD, so the header's drop is in them.
+
+| Part | Energy a read |
+|---|---|
+| bitlines and precharge (the slices' precharge and equalise devices) | 0.223 pJ |
+| clock and registers (register clock and the 15 registers) | 0.301 pJ |
+| decode, word line and slice control (row decoder, control without its registers, slice drive) | 0.787 pJ |
+| sense and output (the rest of the slices: mux, isolation, amplifier, write driver, output latch, DOUT into the register load) | 0.282 pJ |
+| array and sleep controller | 0.001 pJ |
+| total | 1.594 pJ |
+
+### Wake-up and sleep entry
+
+The first rising edge with CE high must come at least t_wake_setup = 2.5 ns after SLEEP falls. In run 3 at ss_cold t_ready, from SLEEP falling to READY, was 1.26 ns and t_ce, from READY to the release of the CE register's clear, 0.85 ns. The least release-to-edge interval at which the first edge's read worked was 2.08 ns, and a write presented at that interval landed whole. t_ready + t_ce = 2.11 ns lies within 0.03 ns of that least interval. The worst release comes just too late for its first edge, so the first correct read is the one registered a period later: the wake figure is the least interval, a period and a half to that read's falling edge, and its access, 2.08 + 15 + 1.31 = 18.39 ns in run 3 (the last output settled within 10% of the supply 1.31 ns after the falling edge, against 1.32 ns for the access bench's 50% crossing at ss_cold).
+
+SLEEP may rise at any time in a cycle whose rising edge registered CE low, and CE must stay low at every edge until t_wake_setup after SLEEP falls. The entry bench raises SLEEP 0.1 ns after such an edge and 0.1 ns before the next one, and at both ends the write before it landed, DOUT held the word read before it and every cell held its value (window_errors 0 at ss_cold and ff_hot in run 3). Outside the window SLEEP was raised once 0.3 ns after the falling edge of a write and once 0.3 ns after the falling edge of a read. Neither is allowed, and both results are recorded rather than judged (run 3). At ss_cold the cut write left all 8 bits of the word at their old value, none between values, and the cut read left DOUT at the byte it held before in all 8 bits; no other cell changed, and the read after the wake-up was right. At ff_hot the write had landed in all 8 bits and the read had reached DOUT before SLEEP rose. So SLEEP rising in the low phase of an access can drop that access whole; the port table asks for the window.
+
+### Simulation cost
+
+Run 3, pinned to two cores (`taskset -c 0,1`, so `signoff run -j 2`), took 128.8 minutes of wall time and 250 CPU minutes (user time of `.ci/run` and every process under it, with 1.2 minutes of system time on top). The budget is 200 CPU minutes, aiming at 150, and 110 minutes of wall time on two cores: it is missed by 50 CPU minutes (25%) and by 19 minutes of wall time, so on a 2-core machine this sign-off would also pass the 120-minute limit of CI. The miss stands in `signoff/pending` as sign_off_cost.
+
+| Bench | CPU minutes | Runs |
+|---|---|---|
+| march | 153.6 | 200 macro cycles a corner; CPU seconds a cycle 8.47 tt, 13.05 ss_cold, 8.16 ff_hot, 8.60 sf_cold, 7.80 fs_hot |
+| split | 33.2 | 20 mismatch samples at each of 5 corners, a 6-step bisection each |
+| wake | 12.2 | search and timed runs at ss_cold (8.8), phase runs at ff_hot and fs_hot (1.7 each) |
+| access | 10.7 | 5 corners, timing recipe |
+| faults | 9.3 | access_wide (read_snm) 1.7, wlen_from_clk (read_energy at tt) 7.6 |
+| write | 7.8 | 20 samples at sf_cold |
+| entry | 7.5 | 4 decks at each of ss_cold and ff_hot |
+| energy | 7.4 | tt |
+| sleep | 6.7 | ff_hot |
+| snm | 1.3 | 30 samples at each of 5 corners |
+
+The command benches print their ngspice user time; for the plain decks and the faults the figure is the time from the first to the last file written in their run folders, one run a core. They add up to 249.7 minutes.
+
+Run 2 cost 574 CPU minutes. What was done since: no more ngspice runs than cores (an iteration cost 24.8 ms with about 20 runs on 8 cores, 16 ms alone); starting every macro deck from initial conditions on the nodes that set the mode instead of an operating point, which fell into gmin stepping for 60 to 100 s a deck; the march's end-of-phase sequences once a corner (200 cycles a corner); the split bench's offset by a 6-step bisection instead of a 51-step staircase, on a read stopped 1.5 ns after the falling edge; a shared register clock with leaner registers and one set of forced slice gates (from 3,168 devices to about 2,750); function decks driving their pins from a pwl through 200 ohm (12% fewer iterations), changing their inputs at the falling edge (5%) and stepping up to 1 ns (3%); and a rerun at trtol 1 only for a deck that stops, in place of a rerun at a relative tolerance of 1e-4. Tried and not kept: the trapezoidal rule from initial conditions (diverged to NaN in a sense window at tt and sf_cold), xmu 0.4 (more iterations), a looser charge tolerance chgtol 1e-13 (half the time points, rejected as a loosened tolerance), a relative tolerance of 2e-3 (read two words wrong without an error), and maxord, itl4, abstol and vntol (no change). The march is 61% of what is left, and ss_cold costs half again as much a cycle as the other corners; the rest of the gap has not been found in this issue.
 
 The model row and every part that is not built yet stand in `signoff/pending`, which CI prints.
 
@@ -59,7 +117,7 @@ The sign-off needs the `signoff` tool, ngspice 45 and the IHP SG13G2 kit under `
 Run the sign-off:
 
 ```
-make all && signoff run signoff/caybank.toml
+make all && signoff run signoff/caybank.toml -j $(nproc)
 ```
 
 Run the tests:
@@ -68,7 +126,7 @@ Run the tests:
 make test
 ```
 
-`.ci/run` installs what it uses, runs the tests, builds the generated views and tables, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`.ci/run` installs what it uses, runs the tests, builds the generated views and tables, runs `signoff run` on each configuration in `signoff/` with as many jobs as cores and prints `signoff/pending`. The records outside CI are `make snm300`, `make crossings`, `make sleep_records`, `make energy_parts` and `make register_timing`.
 
 ## Ports
 
@@ -79,26 +137,37 @@ make test
 | WE | input | 1 writes DIN, 0 reads. |
 | ADDR[4:0] | input | ADDR[4:1] selects the row, ADDR[0] the column of each pair. |
 | DIN[7:0] | input | Write data. |
-| SLEEP | input | Asynchronous. 1 switches the periphery off, clamps the word lines and holds DOUT. |
+| SLEEP | input | Asynchronous. 1 switches the periphery off, clamps the word lines and holds DOUT. It may rise in a cycle whose rising edge registered CE low, with CE low at every edge until t_wake_setup after it falls. |
 | DOUT[7:0] | output | Read data, valid in the low phase of the read cycle. Unchanged by writes and held through sleep until the next read. |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
 
 Bit b of word w is stored in row w[4:1] and column 2b + w[0].
 
+| Timing | Value |
+|---|---|
+| setup of CE, WE, ADDR and DIN to the rising edge | 0.08 ns (74 ps at ss_cold with rising data; 21 to 67 ps for the other corners and edges) |
+| hold after the rising edge | 0 ns (the register decides 20 to 74 ps before the edge at every corner) |
+| t_wake_setup, SLEEP falling to the first rising edge with CE high | 2.5 ns |
+
+Setup and hold are from `make register_timing` (the register bench of the records, run on commit 479f4c2, 2026-12-25): one register behind the register clock with 14 more register loads, data driven by a 0.1 ns ramp through 200 ohm, the time from the data edge to the CLK edge bisected at each of the five corners until the register holds the right value 1.5 ns after the edge. Setup is rounded up to the next 10 ps, and hold is given as 0 though the register decides before the edge. The benches change the inputs at the falling edge before the rising edge that registers them.
+
 ## Operation
 
-During the high phase the bitlines precharge and equalise while the predecoders settle. The falling edge opens the word line. A replica word line and a short delay fire the sense enable, the isolation devices cut the latch from the bitlines, and the output latch takes the result. A write drives the selected column through the mux instead and leaves DOUT unchanged. A reset latch set by a delay from the sense enable ends the word line, write drive and sense enable inside the low phase.
+During the high phase the bitlines precharge and equalise while the predecoders settle. The falling edge opens the selected word line and, in a read, a replica word line with the same driver and load. The replica's NAND output closes the read word line four gates later, so the bitlines swing about 0.2 V, and sense enable fires just after the word line has closed, while the split is held on the bitlines. The isolation devices cut the amplifier from the bitlines and the output latch takes the result. A write drives the selected column through the mux instead and leaves DOUT unchanged. A reset latch, set through a long-channel delay from the replica or the write window, ends a write's word line and the sense enable inside the low phase.
 
-SLEEP must rise in a cycle whose rising edge registered CE low. It forces precharge on, turns the mux and isolation devices off, closes the output latches, clamps the word lines and then turns the header off. After SLEEP falls, READY rises once the rail-ready chain on VDDP switches. The WE register leaves clear at READY and the CE register about 0.65 ns later (ss_cold), so an edge that finds CE released also finds WE released. The first rising edge with CE high must come at least t_wake_setup (2.5 ns) after SLEEP falls.
+The 15 input registers take ck and ckb from one register clock. Every input pin enters an inverter gate on VDDP, and every control that crosses from VDDP into the slices enters one of the slice drive's gates on VDD, which FORCE overrides.
+
+SLEEP forces precharge on, turns the mux and isolation devices off, closes the output latches, clamps the word lines and then turns the header off. After SLEEP falls, READY rises once the rail-ready chain on VDDP switches. The WE register leaves clear at READY and the CE register t_ce later, so an edge that finds CE released also finds WE released, and an edge inside t_ce is a no-operation.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `netlist/` | one subcircuit a file; `array.sp` and `row_decoder.sp` are typed out by the scripts beside them |
-| `benches/` | plain decks (`snm.sp`, and `access.sp`, `energy.sp`, `sleep.sp` written by `gen_decks.py`) and command benches (`march.py`, `wake.py`, `split.py`, `write.py`) |
-| `caybank/` | deck writer, patterns, butterfly SNM, read-back check and the measurements of the benches |
+| `benches/` | plain decks (`snm.sp`, and `access.sp`, `energy.sp` typed out by `gen_decks.py`) and command benches (`march.py`, `wake.py`, `entry.py`, `split.py`, `write.py`, and for the records `sleep_clock.py`, `energy_parts.py`, `register_timing.py`) |
+| `caybank/` | deck writer, patterns, sleep bench, butterfly SNM, sizing from the tables, read-back check and the measurements of the benches |
 | `tables/` | gm/ID and gate delay tables, built by `python3 -m caybank.tables` from kit sweeps |
-| `signoff/` | `caybank.limits.toml` (the specification's limits, locked), `caybank.toml` (cells, benches, faults, rebuilt views), `pending` |
+| `signoff/` | `caybank.limits.toml` (the specification's limits, locked), `caybank.toml` (cells, benches, own rows, faults, rebuilt views), `pending` |
+| `records/` | configurations and scripts of the runs recorded outside CI |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults |
-| `doc/` | design review, design failures |
+| `doc/` | design review, design failures, crossings, sleep records |
