@@ -241,12 +241,18 @@ def start_state(asleep=False, dout=0):
     return ic_lines(nodes)
 
 
+def window_lines(vector, from_ns, to_ns, label):
+    """Control lines that set vector to 1 on the time points in [from_ns, to_ns] and fail the run
+    if there are none."""
+    return [f"let {vector} = (time ge {from_ns:.3f}e-9) & (time le {to_ns:.3f}e-9)",
+            f"if vecmax({vector}) lt 0.5", f"echo Error: no time point in {label}", "end"]
+
+
 def start_check(cells, wordlines):
     """Control lines that fail the run if, at the end of the lead-in, a preloaded cell has lost its
     value or a word line is above 0.1 V. cells maps a cell instance to its stored value."""
-    lines = [f"let lead = (time ge {CHECK_FROM_NS:.3f}e-9) & (time le {CHECK_TO_NS:.3f}e-9)",
-             "if vecmax(lead) lt 0.5", "echo Error: no time point in the lead-in's check window", "end",
-             "let supply = v(vdd)[0]", "let changed = 0"]
+    lines = window_lines("lead", CHECK_FROM_NS, CHECK_TO_NS, "the lead-in's check window")
+    lines += ["let supply = v(vdd)[0]", "let changed = 0"]
     for cell, value in cells.items():
         difference = f"(v({cell}.q) - v({cell}.qb))"
         if value:
@@ -367,9 +373,7 @@ def attempt(folder, text):
 def cell_state_lines(cells, from_ns, to_ns):
     """Control lines that echo 'cell NAME LEVEL' for each cell, LEVEL being the mean of v(q) - v(qb)
     over [from_ns, to_ns] as a fraction of the supply."""
-    lines = [f"let window = (time ge {from_ns:.3f}e-9) & (time le {to_ns:.3f}e-9)",
-             "if vecmax(window) lt 0.5", "echo Error: no time point in the cell-state window", "end",
-             "let supply = v(vdd)[0]"]
+    lines = window_lines("window", from_ns, to_ns, "the cell-state window") + ["let supply = v(vdd)[0]"]
     for cell in cells:
         lines.append(f"let level = mean((v({cell}.q) - v({cell}.qb)) * window) / mean(window) / supply")
         lines.append(f"echo cell {cell} $&level")
