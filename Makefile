@@ -1,15 +1,18 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views tables test signoff snm300 crossings sleep_records energy_parts register_timing clean
+.PHONY: all views tables layout test signoff snm300 crossings sleep_records energy_parts register_timing clean
 
-all: views tables
+all: views tables layout
 
 views:
 	mkdir -p build/netlist build/benches
 	$(PYTHON) netlist/gen_array.py build/netlist/array.sp
 	$(PYTHON) netlist/gen_row_decoder.py build/netlist/row_decoder.sp
 	$(PYTHON) benches/gen_decks.py build/benches
+
+layout:
+	$(PYTHON) layout/sense_slice.py build/gds/sense_slice.gds
 
 tables:
 	$(PYTHON) -m caybank.tables build/tables

@@ -82,9 +82,11 @@ WORD_LINE_WIRE = Wire("array.sp", "cwwl0", 4.5)
 REPLICA_WIRE = Wire("control.sp", "cwrwl", 4.5)
 PREDECODE_WIRE = Wire("row_decoder.sp", "cwpl0", 3.0)
 WLEN_WIRE = Wire("caybank.sp", "cwwlen", 5.0)
-SAE_WIRE = Wire("caybank.sp", "cwsae", 5.0)
+# sense enable's 32 um along the slices, the estimate the driver was sized with; the wire is now
+# carried by the slices' extracted layout (about 12 fF over eight slices, wire and coupling)
+SAE_WIRE_FF = 5.0
 DONEB_WIRE = Wire("control.sp", "cwdoneb", 2.0)
-WIRES = (WORD_LINE_WIRE, REPLICA_WIRE, PREDECODE_WIRE, WLEN_WIRE, SAE_WIRE, DONEB_WIRE)
+WIRES = (WORD_LINE_WIRE, REPLICA_WIRE, PREDECODE_WIRE, WLEN_WIRE, DONEB_WIRE)
 FIXED_PARTS = (ACCESS, TAIL, REPLICA_PULL_DOWN) + SAE_GATES + WRITE_ENABLE_GATES + LATCH_GATES + DSET_GATES \
     + DFF_FEEDBACK + DFF_DRIVE["fall"] + DFF_DRIVE["rise"]
 
@@ -443,7 +445,7 @@ def size(tables):
                                        "trimmed"))
 
     # sense enable driver, its pull-down at half the pull-up as in the table's inverter
-    sae = SLICES * tables.part_cap(TAIL) + sum(tables.part_cap(part) for part in SAE_GATES) + SAE_WIRE.ff
+    sae = SLICES * tables.part_cap(TAIL) + sum(tables.part_cap(part) for part in SAE_GATES) + SAE_WIRE_FF
     sense_up = carried(sizing, "xsap", round_width(width_for_fanout(tables, sae, 4, PMOS)))
     sense_down = sense_up / 2
     sizing.assign("control.sp", ["xsap"], sense_up)

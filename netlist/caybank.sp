@@ -40,22 +40,14 @@ xslice5 bl10 bl11 blb10 blb11 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd5 dout5 vdd 
 xslice6 bl12 bl13 blb12 blb13 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd6 dout6 vdd vddp vss sense_slice
 xslice7 bl14 bl15 blb14 blb15 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd7 dout7 vdd vddp vss sense_slice
 
-* wire loads, for slices at a 3.8 um pitch and a decoder 30 um tall
+* wire loads between blocks, for slices at a 3.8 um pitch and a decoder 30 um tall; the control lines
+* along the slices are carried by the slices' extracted layout
 cwclk clk vss 3f       $ 20 um to the register clock and control
 cwck ck vss 12f        $ 80 um of metal2 to 15 registers
 cwckb ckb vss 12f      $ 80 um of metal2 to 15 registers
 cwpreb preb vss 2f     $ 10 um to the slice drivers
 cwysel0 ysel0 vss 2f   $ 10 um to the slice drivers
 cwysel1 ysel1 vss 2f   $ 10 um to the slice drivers
-cwpg pg vss 5f         $ 32 um along the slices
-cwys0 ys0 vss 5f       $ 32 um along the slices
-cwysb0 ysb0 vss 5f     $ 32 um along the slices
-cwys1 ys1 vss 5f       $ 32 um along the slices
-cwysb1 ysb1 vss 5f     $ 32 um along the slices
-cwiso iso vss 5f       $ 32 um along the slices
-cwle le vss 5f         $ 32 um along the slices
-cwsae sae vss 5f       $ 32 um along the slices
-cwwen wen vss 5f       $ 32 um along the slices
 cwwlen wlen vss 5f     $ 30 um up the word-line drivers
 cwclamp clamp vss 5f   $ 30 um up the word-line clamps
 cwforce force vss 3f   $ 20 um from the sleep controller to the slice drivers
