@@ -121,6 +121,19 @@ def load(path, cell_name=None):
     return layout, cell
 
 
+def check_netlist(path, cell_name):
+    """The measured cell must be a subcircuit of the netlist under sign-off, so the figures are its layout's."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise RuleError(f"cannot read {path}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell_name.lower():
+            return
+    raise RuleError(f"{path} has no subcircuit {cell_name}")
+
+
 def shapes(layout, cell):
     regions = {}
     for name, (layer, datatype) in LAYERS.items():
@@ -288,9 +301,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b tie distance and wide-metal spacing of a GDS")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--cell", help="cell to check (default: the single top cell)")
+    parser.add_argument("--netlist", type=Path, help="netlist under sign-off that must hold the cell")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.netlist is not None:
+            if arguments.cell is None:
+                raise RuleError("--netlist needs --cell")
+            check_netlist(arguments.netlist, arguments.cell)
         lines = report(arguments.gds, arguments.cell)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)

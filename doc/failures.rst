@@ -77,3 +77,23 @@ A judged window with no time point in it
 ----------------------------------------
 
 The landed sign-off of commit e0d78be stopped on the entry bench at ss_cold: each cell's state was the mean of v(q) - v(qb) over the time points between 1.0 and 0.1 ns before the end, and a function run, which steps up to 1 ns between edges, had no point in that 0.9 ns, so ngspice divided by zero for all 256 cells. The same holes could have emptied the start check's window at the end of the lead-in, where an empty window would have passed silently. Every macro deck now has a flat pwl source with a corner at each end of each judged window, which puts a break point there, and both windows echo an error when they hold no point. The entry bench's window_early deck at ss_cold then ran through with all 256 cells reported.
+
+Amplifier nodes loaded unequally in the first slice layout
+----------------------------------------------------------
+
+The first drawn slice took sa and sab to tracks at different distances from the amplifier legs, and each of their metal1 rows crossed the other node's track. The extraction gave 14.2 fF on sa and 16.6 fF on sab, with 4 to 7 fF between them, which is a systematic offset in a latch that starts both nodes level. In a second try every sa and sab row was stretched to the same length, which balanced them at 19.1 fF each but added 7 fF of coupling, and the data lines beside them added 4.7 and 7.4 fF of unequal coupling through their parallel runs. sa and sab now run on the tracks either side of tail, each with its gate pads on its own side, the legs that they touch are centred on tail's track, and the data lines run two tracks away on both sides: the extracted wire is 10.06 fF on sa and 10.12 fF on sab.
+
+Dummies kept by LVS and drains of unequal size
+----------------------------------------------
+
+The amplifier pairs were first drawn ABBA with a dummy at each end sharing the sa diffusion, drain and source shorted on sa and the gate on the supply. LVS kept the dummies as devices, because a dummy is dropped only with all three terminals on one net, and sa had four drain rows against one for sab. Each device now has four fingers in the order AABBBBAA, so each drain takes two rows, and the end dummies share the common source (tail for the NMOS pair, VDDP for the PMOS pair) with their gates on it too. A via to tail on the dummy's gate row would sit 0.21 um from the vias of the rows either side, under the 0.22 um via spacing, so the NMOS dummies' gates reach those rows through metal1 beside the leg.
+
+Complement bitline coupled through the mux line
+-----------------------------------------------
+
+With the bitlines on alternate tracks and the mux line between the complement of column 0 and the true line of column 1, the extraction gave 2.2 fF from mbl to blb0. When column 0 is read, mbl follows bl0, so that coupling works against the split. The tracks are now ordered so that each bitline has a VDD shield on one side and its own column's mux line on the other (shield, bl0, mbl, bl1, shield, blb0, mblb, blb1, shield), and there is no coupling between the true and complement lines.
+
+An output buffer that slowed DOUT
+---------------------------------
+
+On the extracted slice the time from sense enable to DOUT rose from 0.48 to 0.77 ns at ss_cold, because the latch side that rises does so through its 0.6 um keeper alone, into the DOUT driver's 3 um of gate and 6 fF of drawn wire. An inverter between q and the driver was tried, so that no latch side carries the driver. Falling DOUT came to 0.72 ns but rising DOUT to 0.87 ns, since q then rises through its keeper into the inverter and a longer track, and the change was not kept.

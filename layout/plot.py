@@ -46,7 +46,7 @@ def draw(view, png):
     view.set_config("text-visible", "false")
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 2400, 300)
+    view.save_image(str(png), 2400, 200)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,8 @@ NWELL = (31, 0)
 
 WIDTH = 3.8
 GRID = 0.005
-PITCH = 0.45
+PITCH = 0.4
+METAL1_HALF = 0.105
 LEG_X = 1.55
 SUPPLIES = ("vdd", "vddp", "vss")
 
@@ -30,8 +31,9 @@ TRACKS = {f"T{index}": 0.25 + 0.42 * index for index in range(9)}
 # the slice top to bottom: wells, legs and ties, each placed two rows below the one before
 # a leg is a column of diffusion with gates across it, rows alternating contact and gate
 # contact: ("c", net, tracks); gate: ("g", net, side, link); ("n",) leaves a series node uncontacted
-# a gate's link is a list of tracks, "line" for a metal1 line across the slice, or "strap" to join
-# the poly of the gate above it on the same side
+# a gate's link is a list of tracks, "line" for a metal1 line across the slice, "strap" to join the
+# poly of the gate above it on the same side, or "jumper" to tie a dummy gate to the contacts either
+# side of it with metal1 beside the leg (a via there would sit too close to theirs)
 def pair(source, source_link, dummies):
     """Input or load pair as AABBBBAA, so both devices share one centroid and each drain has two rows."""
     a, b = ("g", "sab", "r", ["T5"]), ("g", "sa", "l", ["T3"])
@@ -86,7 +88,7 @@ FLOOR = [
     ("end",),
 
     # amplifier, nmos pair and tail
-    ("leg", "n", 0.4, 0.25, pair("tail", ["T4"], [("g", "tail", "l", ["T4"]), ("g", "tail", "r", ["T4"])]), "T4"),
+    ("leg", "n", 0.4, 0.25, pair("tail", ["T4"], [("g", "tail", "l", "jumper"), ("g", "tail", "r", "jumper")]), "T4"),
     ("leg", "n", 1.0, 0.13, [("c", "tail", ["T4"]), ("g", "sae", "l", "line"), ("c", "vss", []),
                              ("g", "sae", "l", "strap"), ("c", "tail", ["T4"])]),
     ("tie", "vss"),
@@ -173,14 +175,14 @@ class Slice:
             if net == "vdd" and not self.bitlines_done:
                 for track in SHIELDS:
                     self.via("vdd", track, y)
-            self.rect(METAL1, 0, y - 0.13, WIDTH, y + 0.13)
+            self.rect(METAL1, 0, y - METAL1_HALF, WIDTH, y + METAL1_HALF)
             self.label(net, 0.3, y, "metal1")
             return
         # metal1 islands need 0.09 um2
-        if x1 - x0 < 0.36:
+        if x1 - x0 < 0.44:
             centre = (x0 + x1) / 2
-            x0, x1 = centre - 0.18, centre + 0.18
-        self.rect(METAL1, x0, y - 0.13, x1, y + 0.13)
+            x0, x1 = centre - 0.22, centre + 0.22
+        self.rect(METAL1, x0, y - METAL1_HALF, x1, y + METAL1_HALF)
 
     def via(self, net, track, y):
         x = TRACKS[track]
@@ -214,7 +216,7 @@ class Slice:
                     self.shield_end = min(self.shield_end, y)
                 self.rect(ACTIV, contact_x0, y - 0.15, contact_x1, y + 0.15)
                 start, end = self.contacts(contact_x0, contact_x1, y)
-                self.connect(item[1], start, end, y, item[2])
+                self.connect(item[1], start - 0.05, end + 0.05, y, item[2])
             elif item[0] == "g":
                 _, net, side, link = item
                 if side == "l":
@@ -225,6 +227,15 @@ class Slice:
                     pad, strap = (x1 + 0.2, x1 + 0.5), (x1 + 0.37, x1 + 0.5)
                 if link == "strap":
                     self.rect(GATPOLY, strap[0], self.previous_gate[(net, side)], strap[1], y)
+                elif link == "jumper":
+                    self.rect(GATPOLY, pad[0], y - 0.15, pad[1], y + 0.15)
+                    centre = (pad[0] + pad[1]) / 2
+                    self.rect(CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+                    reach = x0 + 0.1 if side == "l" else x1 - 0.1
+                    for level in (y + PITCH, y - PITCH):
+                        self.rect(METAL1, min(centre - 0.13, reach), level - METAL1_HALF,
+                                  max(centre + 0.13, reach), level + METAL1_HALF)
+                    self.rect(METAL1, centre - 0.13, y + PITCH, centre + 0.13, y - PITCH)
                 else:
                     self.rect(GATPOLY, pad[0], y - 0.15, pad[1], y + 0.15)
                     centre = (pad[0] + pad[1]) / 2
@@ -258,14 +269,17 @@ class Slice:
 
     def draw(self):
         row, well_top, well = 0, None, None
-        for entry in FLOOR:
+        for position, entry in enumerate(FLOOR):
             if entry[0] == "nwell":
+                # a substrate tie needs three rows to the first device in the nwell
+                if FLOOR[position - 1][0] == "tie":
+                    row += 1
                 well_top, well = row, entry[1]
                 continue
             if entry[0] == "end":
                 self.bitlines_done = True
                 # nwell encloses p+ diffusion by 0.31 um and an nwell tie by 0.24 um
-                last = FLOOR[FLOOR.index(entry) - 1]
+                last = FLOOR[position - 1]
                 self.rect(NWELL, 0, row_y(well_top) + 0.46, WIDTH,
                           row_y(row - 2) - 0.15 - (0.24 if last[0] == "tie" else 0.31))
                 row, well = row + 1, None

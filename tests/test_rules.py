@@ -232,3 +232,16 @@ def test_cell_choice(tmp_path, capsys):
     refused(capsys, [path])
     figures, _ = measure(path, "second")
     assert figures["lu_b_violations"] == 0
+
+
+def test_netlist_must_hold_the_cell(tmp_path, capsys):
+    path = write(tmp_path / "cell.gds", [("Activ", 0, 0, 2, 1)] + tie_at(-5) + SMALL_METAL)
+    netlist = tmp_path / "judged.spice"
+    netlist.write_text("* judged\n.SUBCKT top a b\n.ends\n")
+    assert rules.main([str(path), "--cell", "top", "--netlist", str(netlist)]) == 0
+    assert "lu_b_violations = 0" in capsys.readouterr().out
+
+    netlist.write_text("* judged\n.subckt other a b\n.ends\n")
+    refused(capsys, [path, "--cell", "top", "--netlist", netlist])
+    refused(capsys, [path, "--cell", "top", "--netlist", tmp_path / "missing.spice"])
+    refused(capsys, [path, "--netlist", netlist])

@@ -110,6 +110,32 @@ Run 2 cost 574 CPU minutes. What was done since: no more ngspice runs than cores
 
 The model row and every part that is not built yet stand in `signoff/pending`, which CI prints.
 
+## Sense slice layout
+
+The sense slice is drawn by `layout/sense_slice.py`, a gdstk script that writes `build/gds/sense_slice.gds` (never committed). It is 3.8 um wide, the pitch of two 1.9 um columns that the array's wire estimates assume, and 74.2 um tall: 282 um2 from the sign-off's sense_slice.area_um2. `doc/sense_slice.png` is drawn from the GDS by `layout/plot.py`, on its side with the bitline end on the left.
+
+![sense slice](doc/sense_slice.png)
+
+Each device is a column of diffusion with its gates across it, and the columns follow the signal from the bitlines at the top to DOUT at the bottom: precharge and equalise, the PMOS and NMOS halves of the mux, the write driver, the isolation pair, the amplifier's NMOS pair and tail, its PMOS pair, the output latch's inverters and write stacks, and the keepers and DOUT driver. Rows are on a 0.4 um pitch, alternating contact and gate rows, and metal1 runs along the rows. Metal2 carries nine vertical tracks at the least metal2 pitch of 0.42 um. The NMOS bands each have a substrate tie row and the NWell bands a well tie row: NWell on VDD for precharge, mux and isolation and again for the keepers and driver, and NWell on VDDP for the amplifier's PMOS pair, its inverters and the data inverter.
+
+| Port | Layer | Place |
+|---|---|---|
+| bl0, bl1, blb0, blb1 | metal2 | top edge |
+| din, dout | metal2 | bottom edge |
+| pg, ys0, ysb0, ys1, ysb1, iso, le, sae, wen | metal1 | a line across the slice, which joins the next slice's |
+| vdd, vddp, vss | metal1 | rails across the slice, each piece labelled; the level above joins the pieces |
+
+Matching and symmetry:
+
+- The amplifier's NMOS pair has four fingers of 0.4 um a device, in the order AABBBBAA in one diffusion column, so both devices share one centroid and each drain takes two diffusion rows. A dummy at each end shares the tail and has its gate on the tail too. The PMOS pair is drawn the same way with fingers of 0.2 um, whose contacts sit on wider diffusion, and dummies on VDDP.
+- sa and sab run on the tracks either side of tail, each with its gate pads on its own side, and the legs that they touch are centred on tail's track. The extraction gives 10.06 fF of wire on sa and 10.12 fF on sab.
+- The isolation devices and the two halves of the mux are mirrored legs.
+- Each bitline has a VDD shield on one side and its own column's mux line on the other, so the true and complement lines of a column carry the same load (6.5 to 7.1 fF of drawn wire) and no coupling to each other.
+
+`signoff/slice.toml` (kind analog) judges the drawn slice on its own: the kit's KLayout DRC, netgen LVS against `netlist/sense_slice.sp`, capacitance-only extraction, and at tt, ss_cold and ff_hot the row sense_time on the extracted slice (`benches/slice_sense.sp`: the time from sense enable to DOUT with a 120 mV split and the register load, both polarities, through the real slice drive and seven more extracted slices as its load). It also runs the project's own rule script, `caybank/rules.py`, which measures LU.b (N+ diffusion outside an NWell within 20 um of a substrate tie) and the wide-metal spacing rules on the GDS. Its command is given the netlist under sign-off and fails unless the measured cell is a subcircuit of it. The planted fault `tests/faults/slice_no_ties.patch` leaves the substrate ties out of the layout script and must fail the LU.b row.
+
+In `signoff/caybank.toml` the sense slice has its layout with parasitics "c", so every macro bench simulates eight extracted slices. The control lines along the slices lost their wire estimates from `netlist/caybank.sp`, since the extracted slices carry them, and the wire loads between blocks that are still schematic stay.
+
 ## Sign-off and tests
 
 The sign-off needs the `signoff` tool, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -164,10 +190,11 @@ SLEEP forces precharge on, turns the mux and isolation devices off, closes the o
 | Path | Contents |
 |---|---|
 | `netlist/` | one subcircuit a file; `array.sp` and `row_decoder.sp` are typed out by the scripts beside them |
-| `benches/` | plain decks (`snm.sp`, and `access.sp`, `energy.sp` typed out by `gen_decks.py`) and command benches (`march.py`, `wake.py`, `entry.py`, `split.py`, `write.py`, and for the records `sleep_clock.py`, `energy_parts.py`, `register_timing.py`) |
-| `caybank/` | deck writer, patterns, sleep bench, butterfly SNM, sizing from the tables, read-back check and the measurements of the benches |
+| `benches/` | plain decks (`snm.sp`, `slice_sense.sp`, and `access.sp`, `energy.sp` typed out by `gen_decks.py`) and command benches (`march.py`, `wake.py`, `entry.py`, `split.py`, `write.py`, and for the records `sleep_clock.py`, `energy_parts.py`, `register_timing.py`) |
+| `caybank/` | deck writer, patterns, sleep bench, butterfly SNM, sizing from the tables, read-back check, the rule script and the measurements of the benches |
 | `tables/` | gm/ID and gate delay tables, built by `python3 -m caybank.tables` from kit sweeps |
-| `signoff/` | `caybank.limits.toml` (the specification's limits, locked), `caybank.toml` (cells, benches, own rows, faults, rebuilt views), `pending` |
+| `signoff/` | `caybank.limits.toml` (the specification's limits, locked), `caybank.toml` (cells, benches, own rows, faults, rebuilt views), `slice.toml` (the drawn slice), `pending` |
 | `records/` | configurations and scripts of the runs recorded outside CI |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults |
-| `doc/` | design review, design failures, crossings, sleep records |
+| `layout/` | `sense_slice.py`, the gdstk script of the sense slice, and `plot.py`, which draws its PNG |
+| `doc/` | design review, design failures, crossings, sleep records, the slice's layout plot |
