@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views tables layout test signoff snm300 crossings sleep_records energy_parts register_timing clean
+.PHONY: all views tables layout layout_plot test signoff snm300 crossings sleep_records energy_parts register_timing clean
 
 all: views tables layout
 
@@ -13,6 +13,10 @@ views:
 
 layout:
 	$(PYTHON) layout/sense_slice.py build/gds/sense_slice.gds
+
+# the committed plot of the slice, drawn from its GDS
+layout_plot: layout
+	$(PYTHON) layout/plot.py build/gds/sense_slice.gds doc/sense_slice.png
 
 tables:
 	$(PYTHON) -m caybank.tables build/tables
