@@ -97,3 +97,8 @@ An output buffer that slowed DOUT
 ---------------------------------
 
 On the extracted slice the time from sense enable to DOUT rose from 0.48 to 0.77 ns at ss_cold, because the latch side that rises does so through its 0.6 um keeper alone, into the DOUT driver's 3 um of gate and 6 fF of drawn wire. An inverter between q and the driver was tried, so that no latch side carries the driver. Falling DOUT came to 0.72 ns but rising DOUT to 0.87 ns, since q then rises through its keeper into the inverter and a longer track, and the change was not kept.
+
+Systematic offset from the isolation line
+-----------------------------------------
+
+With the slice drawn, the split bench at tt found a mean offset of -12.5 mV over its 20 samples (sigma 7.3 mV), against 0.2 mV on the schematic. The two isolation devices were stacked legs, and only the upper one's gate row carried the iso line, right beside the sa row, so the iso edge that cuts the amplifier from the bitlines coupled 0.22 fF into sa and none into sab at the moment sense enable fires. The isolation pair is now drawn as two mirrored legs side by side on one gate, with sa and sab on the same row, and the same run gave a mean of -4.1 mV (sigma 6.4 mV).

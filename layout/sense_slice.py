@@ -32,7 +32,8 @@ TRACKS = {f"T{index}": 0.25 + 0.42 * index for index in range(9)}
 # a leg is a column of diffusion with gates across it, rows alternating contact and gate
 # contact: ("c", net, tracks); gate: ("g", net, side, link); ("n",) leaves a series node uncontacted
 # a gate's link is a list of tracks, "line" for a metal1 line across the slice, "strap" to join the
-# poly of the gate above it on the same side, or "jumper" to tie a dummy gate to the contacts either
+# poly of the gate above it on the same side (also as a fifth element beside a line), "twin" to carry
+# on the gate of the leg beside it, or "jumper" to tie a dummy gate to the contacts either
 # side of it with metal1 beside the leg (a via there would sit too close to theirs)
 def pair(source, source_link, dummies):
     """Input or load pair as AABBBBAA, so both devices share one centroid and each drain has two rows."""
@@ -80,10 +81,10 @@ FLOOR = [
                              ("g", "wen", "l", "strap"), ("c", "mblb", ["T6"])]),
     ("tie", "vss"),
 
-    # isolation
+    # isolation, a mirrored pair on one gate, so the edge that cuts it couples into sa and sab alike
     ("nwell", "p"),
-    ("leg", "p", 0.8, 0.13, [("c", "mbl", ["T2"]), ("g", "iso", "l", "line"), ("c", "sa", ["T3"])], "T4"),
-    ("leg", "p", 0.8, 0.13, [("c", "sab", ["T5"]), ("g", "iso", "l", "strap"), ("c", "mblb", ["T6"])], "T4"),
+    ("twin", "p", 0.8, 0.13, [("c", "mbl", ["T2"]), ("g", "iso", "l", "line"), ("c", "sa", ["T3"])],
+     [("c", "mblb", ["T6"]), ("g", "iso", "l", "twin"), ("c", "sab", ["T5"])], ("T2", "T6")),
     ("tie", "vdd"),
     ("end",),
 
@@ -145,6 +146,7 @@ class Slice:
         self.select = []
         self.vias = {}
         self.previous_gate = {}
+        self.gate_end = {}
         self.bitlines_done = False
         self.shield_end = 0
 
@@ -218,16 +220,20 @@ class Slice:
                 start, end = self.contacts(contact_x0, contact_x1, y)
                 self.connect(item[1], start - 0.05, end + 0.05, y, item[2])
             elif item[0] == "g":
-                _, net, side, link = item
+                _, net, side, link, *also = item
+                if link == "twin":
+                    self.rect(GATPOLY, self.gate_end[(net, y)], y - length / 2, x1 + 0.18, y + length / 2)
+                    continue
                 if side == "l":
                     self.rect(GATPOLY, x0 - 0.5, y - length / 2, x1 + 0.18, y + length / 2)
+                    self.gate_end[(net, y)] = x1
                     pad, strap = (x0 - 0.5, x0 - 0.2), (x0 - 0.5, x0 - 0.37)
                 else:
                     self.rect(GATPOLY, x0 - 0.18, y - length / 2, x1 + 0.5, y + length / 2)
                     pad, strap = (x1 + 0.2, x1 + 0.5), (x1 + 0.37, x1 + 0.5)
-                if link == "strap":
+                if link == "strap" or "strap" in also:
                     self.rect(GATPOLY, strap[0], self.previous_gate[(net, side)], strap[1], y)
-                elif link == "jumper":
+                if link == "jumper":
                     self.rect(GATPOLY, pad[0], y - 0.15, pad[1], y + 0.15)
                     centre = (pad[0] + pad[1]) / 2
                     self.rect(CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
@@ -236,7 +242,7 @@ class Slice:
                         self.rect(METAL1, min(centre - 0.13, reach), level - METAL1_HALF,
                                   max(centre + 0.13, reach), level + METAL1_HALF)
                     self.rect(METAL1, centre - 0.13, y + PITCH, centre + 0.13, y - PITCH)
-                else:
+                elif link != "strap":
                     self.rect(GATPOLY, pad[0], y - 0.15, pad[1], y + 0.15)
                     centre = (pad[0] + pad[1]) / 2
                     self.rect(CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
@@ -287,6 +293,11 @@ class Slice:
             if entry[0] == "tie":
                 self.tie(row, entry[1], "n" if well else "p")
                 row += 2
+            elif entry[0] == "twin":
+                _, kind, width, length, left, right, centres = entry
+                self.leg(kind, width, length, row, left, centres[0])
+                self.leg(kind, width, length, row, right, centres[1])
+                row += len(left) + 1
             else:
                 _, kind, width, length, items, *centre = entry
                 self.leg(kind, width, length, row, items, *centre)
