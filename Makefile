@@ -35,14 +35,14 @@ RECORDS := build/records
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ff_wcs_hot
 
 # each block's shortest bench once at the crossings of the supply, temperature and process ranges, outside CI
-crossings:
+crossings: layout
 	mkdir -p $(RECORDS)
 	signoff sim records/crossings.toml snm split write access wake --corner $(CROSSINGS) --samples 0 -j 2 \
 		--out $(RECORDS)/crossings | tee $(RECORDS)/crossings.txt
 
 # sleep with the clock stopped and at mid-rail beside the sleep bench at ff_hot, and the wake-up with the
 # header halved beside the normal one at ss_cold, outside CI
-sleep_records:
+sleep_records: layout
 	mkdir -p $(RECORDS)
 	$(PYTHON) records/half_header.py $(RECORDS)/sleep_ctrl_half.sp
 	signoff sim records/records.toml sleep sleep_clock --corner ff_hot -j 2 --out $(RECORDS)/sleep | tee $(RECORDS)/sleep.txt
@@ -51,11 +51,11 @@ sleep_records:
 		--out $(RECORDS)/wake_half | tee $(RECORDS)/wake_half.txt
 
 # read energy by part at tt, outside CI
-energy_parts:
+energy_parts: layout
 	signoff sim records/records.toml energy_parts --corner tt --out $(RECORDS)/energy_parts | tee $(RECORDS)/energy_parts.txt
 
 # setup and hold of the input registers at the five corners, for the port table, outside CI
-register_timing:
+register_timing: layout
 	signoff sim records/records.toml register_timing --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 \
 		--out $(RECORDS)/register_timing | tee $(RECORDS)/register_timing.txt
 

@@ -67,7 +67,11 @@ def run(folder, interval, first, reads_after, solver="function"):
     if ready is None:
         raise WakeError(f"{folder.name}: READY never rose after the release at {release:.3f} ns")
     released = timing.crossing(time, table["v(xmacro.xcontrol.clrce)"], vdd / 2, ready, rising=False)
-    before = time < ready
+    # the start from initial conditions lifts every word line by about 0.1 V for a few picoseconds, so
+    # the word lines are judged from the end of that disturbance, as the lead-in's start check is
+    if release < deck.CHECK_FROM_NS:
+        raise WakeError(f"{folder.name}: the release at {release:.3f} ns comes before the judged window")
+    before = (time >= deck.CHECK_FROM_NS) & (time < ready)
     peak = max(float(table[f"v(xmacro.wl{row})"][before].max()) for row in range(ROWS))
     outputs = [table[f"v(dout{bit})"] for bit in range(BITS)]
     reads = [readback.bits_from_levels([float(np.interp(moment, time, output)) for output in outputs], vdd)

@@ -102,3 +102,8 @@ Systematic offset from the isolation line
 -----------------------------------------
 
 With the slice drawn, the split bench at tt found a mean offset of -12.5 mV over its 20 samples (sigma 7.3 mV), against 0.2 mV on the schematic. The two isolation devices were stacked legs, and only the upper one's gate row carried the iso line, right beside the sa row, so the iso edge that cuts the amplifier from the bitlines coupled 0.22 fF into sa and none into sab at the moment sense enable fires. The isolation pair is now drawn as two mirrored legs side by side on one gate, with sa and sab on the same row, and the same run gave a mean of -4.1 mV (sigma 6.4 mV).
+
+A start transient counted as a spurious word line
+-------------------------------------------------
+
+The first whole sign-off with the extracted slices failed wake_spurious at ff_hot with 4, one for each release phase: every word line had reached 0.102 V before READY. The peak came 1 ps after the start of each run, where the start from initial conditions lifts all 16 word lines together, and it had been 0.09 to 0.10 V at every corner before. From 2 ns on, the word lines stayed below 0.042 V before READY at ff_hot and below 0.026 V at fs_hot and ss_cold. The wake bench now judges the word lines from the start of the lead-in's check window to READY, and it fails if a release ever comes before that window.
