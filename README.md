@@ -27,33 +27,54 @@ caybank is a 32-word by 8-bit clocked SRAM macro for the IHP SG13G2 process, bui
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout yet) and names the run that made it. Run 3 is the whole sign-off of commit 9ad432e on a clean clone (`.ci/run` with an empty HOME, pinned to two cores, 2026-12-25). The records run is `make crossings`, `make sleep_records` and `make energy_parts` on commit 3b50ef8, whose circuit is that of run 3.
+Every figure below names the run that made it. Run 5 is the whole sign-off of commit e01ecc9 on a clean clone (`.ci/run` with an empty HOME on eight cores, 2026-12-25). In its macro benches the eight sense slices are the netlist extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads, so these figures are marked extracted. read_snm simulates the bitcell's schematic alone. Run 3 (commit 9ad432e) is the last whole sign-off with schematic slices.
 
-| Row | Limit | Figure (schematic) | Corner | Run |
+| Row | Limit | Figure | Netlist | Corner | Run |
+|---|---|---|---|---|---|
+| read_access | at most 4 ns | 1.62 ns (1.00 tt, 0.72 ff_hot, 1.29 sf_cold, 1.30 fs_hot) | extracted slices | ss_cold | run 5 |
+| read_access_slow (stretch) | at most 3 ns | 1.62 ns | extracted slices | ss_cold | run 5 |
+| function_typical | 0 bit errors | 0 of 800 bits read (100 reads) | extracted slices | tt | run 5 |
+| function_corners | 0 bit errors | 0 at every corner | extracted slices | all | run 5 |
+| read_snm | mean - 3 sigma at least 60 mV | 174.5 mV (30 samples; 213 to 242 mV at the other corners) | schematic | fs_hot | run 5 |
+| read_snm, 300 samples | recorded outside CI | 173.6 mV | schematic | fs_hot | `make snm300` (on the bitcell of run 2, unchanged since) |
+| bitline_split | sigma(offset / split) at most 1/6 | 0.0722, a split of 13.9 offset sigmas (0.060 to 0.069 at the other corners) | extracted slices | ff_hot | run 5 |
+| sleep_current | at most 1.5 uA | 0.892 uA | extracted slices | ff_hot | run 5 |
+| sleep_retention | 0 bits lost | 0 | extracted slices | ff_hot | run 5 |
+| wake_time | at most 20 ns | 18.66 ns | extracted slices | ss_cold | run 5 |
+| read_energy | at most 2 pJ | 1.910 pJ | extracted slices | tt | run 5 |
+| write_margin (own row) | mean - 3 sigma above 0 ps | 529 ps (20 samples) | extracted slices | sf_cold | run 5 |
+| wake_spurious (own row) | 0 word lines above 0.1 V before READY, 0 array changes other than a whole write after it | 0 at each corner | extracted slices | ss_cold, ff_hot, fs_hot | run 5 |
+| wake_access (own row) | 0 wrong reads after a release, 0 writes dropped at the least interval | 0 at each corner | extracted slices | ss_cold, ff_hot, fs_hot | run 5 |
+| sleep_entry (own row) | 0 cells, held DOUT samples or reads wrong at either end of the entry window | 0 at each corner | extracted slices | ss_cold, ff_hot | run 5 |
+| vddp_settled (own row) | collapsed VDDP drifting at most 1 mV/us either way | -0.163 mV/us | extracted slices | ff_hot | run 5 |
+| model_agreement | within 15% | not measured: the model is not built yet (pending) | | tt | |
+
+The drawn slice's own configuration, `signoff/slice.toml`, signed off in run 5 (SIGNOFF PASS): the kit's DRC clean, LVS matched, and its rows on the extracted slice alone.
+
+| Row (slice) | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| read_access | at most 4 ns | 1.32 ns (0.82 tt, 0.59 ff_hot, 1.05 sf_cold, 1.06 fs_hot) | ss_cold | run 3 |
-| read_access_slow (stretch) | at most 3 ns | 1.32 ns | ss_cold | run 3 |
-| function_typical | 0 bit errors | 0 of 800 bits read (100 reads) | tt | run 3 |
-| function_corners | 0 bit errors | 0 at every corner; one deck (the inverse pattern at ss_cold) stopped with a time step too small and passed on its rerun at trtol 1 | all | run 3 |
-| read_snm | mean - 3 sigma at least 60 mV | 174.5 mV (30 samples; 213 to 242 mV at the other corners) | fs_hot | run 3 |
-| read_snm, 300 samples | recorded outside CI | 173.6 mV | fs_hot | `make snm300` (on the bitcell of run 2, unchanged since) |
-| bitline_split | sigma(offset / split) at most 1/6 | 0.0634, a split of 15.8 offset sigmas (0.053 to 0.063 at the other corners) | ff_hot | run 3 |
-| sleep_current | at most 1.5 uA | 0.889 uA, VDDP resting at 0.052 V | ff_hot | run 3 |
-| sleep_retention | 0 bits lost | 0 | ff_hot | run 3 |
-| wake_time | at most 20 ns | 18.39 ns | ss_cold | run 3 |
-| read_energy | at most 2 pJ | 1.594 pJ | tt | run 3 |
-| write_margin (own row) | mean - 3 sigma above 0 ps | 673 ps (20 samples) | sf_cold | run 3 |
-| wake_spurious (own row) | 0 word lines above 0.1 V before READY, 0 array changes other than a whole write after it | 0 at each corner | ss_cold, ff_hot, fs_hot | run 3 |
-| wake_access (own row) | 0 wrong reads after a release, 0 writes dropped at the least interval | 0 at each corner | ss_cold, ff_hot, fs_hot | run 3 |
-| sleep_entry (own row) | 0 cells, held DOUT samples or reads wrong at either end of the entry window | 0 at each corner | ss_cold, ff_hot | run 3 |
-| vddp_settled (own row) | collapsed VDDP drifting at most 1 mV/us either way | -0.167 mV/us | ff_hot | run 3 |
-| model_agreement | within 15% | not measured: the model is not built yet (pending) | tt | |
+| sense_time (own row) | at most 1 ns | 0.74 ns (0.47 tt, 0.34 ff_hot) | ss_cold | run 5 |
+| lu_b (own row) | 0 violations | 0, the farthest N+ diffusion 12.0 um from a tie | tt, ss_cold, ff_hot (the same layout each time) | run 5 |
+| wide_metal_space (own row) | 0 violations | 0, no metal line of the slice is wide enough for the rule | tt, ss_cold, ff_hot (the same layout each time) | run 5 |
+| area | | 275.9 um2 (3.8 by 72.6 um) | | run 5 |
 
-The split bench also prints the split at the amplifier nodes, which lag the bitlines through the mux and isolation devices and hold 0.72 to 0.82 of the bitline split at sense enable (in run 3, the mean over the 20 samples of each corner was 202 / 149 mV at tt, 202 / 150 mV at ss_cold, 178 / 140 mV at ff_hot, 174 / 142 mV at sf_cold and 194 / 140 mV at fs_hot, bitlines / amplifier nodes). The offset that the bench bisects is applied to the bitlines and settles through the same devices, so it is referred to the bitlines.
+### Schematic and extracted slices at tt
+
+| Figure at tt | Schematic slices | Extracted slices | Change |
+|---|---|---|---|
+| read access | 0.816 ns (run 3) | 1.003 ns (run 5) | +23% |
+| split at sense enable, bitlines (split bench, mean of 20 samples) | 202 mV (run 3) | 115 mV (run 5) | -43% |
+| split at sense enable, amplifier nodes (same runs) | 149 mV | 52 mV | -65% |
+| read energy | 1.594 pJ (run 3) | 1.910 pJ (run 5) | +20% |
+| sense enable to DOUT, slice bench (120 mV split) | 0.307 ns (one run of the slice bench at tt on the schematic slice, 2026-12-25, not a whole sign-off) | 0.467 ns (run 5) | +52% |
+
+Every change comes from wire that the schematic did not carry. The drawn slice puts 6.5 to 7.1 fF of wire on each bitline, 4.7 to 5.8 fF on the mux lines and about 9.9 fF on each amplifier node, whose tracks run 30 um from the isolation pair past both amplifier pairs to the latch's inverters. Until sense enable the amplifier nodes and the mux lines hang on the selected bitline, so the bitlines split about 40% more slowly in the same replica-timed window, and the amplifier nodes, charged through the mux and isolation devices, hold only 45% of the bitline split when sense enable fires (0.72 to 0.82 on the schematic). The amplifier still sees 7.5 to 8.9 of its own offset sigmas at every corner (from the same run, 49 to 57 mV against 5.9 to 6.6 mV), above the 6 of the specification but below the 12 that the plan aimed at. The sense-to-DOUT time grows because the output latch's side that rises does so through its 0.6 um keeper into 5.9 fF of drawn wire and the DOUT driver's gate, and it accounts for most of the access increase. Each read swings one amplifier node, the tail, one latch inverter output and the control lines along the slices fully, which is the added energy: the read energy keeps 4.5% to its 2 pJ limit. Shorter amplifier node tracks (the two pairs beside each other rather than one under the other) are the next change to the slice.
+
+The split bench also measures the mean of the offset: -3.3 to -4.1 mV at the five corners in run 5 (sigma 5.9 to 6.6 mV), against 0.2 mV at tt on the schematic. The rest of the systematic part after the isolation line was mended (see the design failures) is the sum of small differences in the drawn loads of sa and sab (9.83 and 9.97 fF).
 
 ### Read timing at ss_cold
 
-These figures come from the column deck (one slice on a full row and its two full columns, driven by the real control, registers and decoders) of the sense-timing rework on 2026-12-25, at ss_cold unless named, with no mismatch.
+These figures come from the column deck (one slice on a full row and its two full columns, driven by the real control, registers and decoders) of the sense-timing rework on 2026-12-25, at ss_cold unless named, with no mismatch, on the schematic slice before it was drawn.
 
 | Figure | Value |
 |---|---|
@@ -70,7 +91,7 @@ These figures come from the column deck (one slice on a full row and its two ful
 
 ### Read energy by part
 
-From the records run at tt (`make energy_parts`): the energy bench's 16 reads on a copy of the macro whose blocks draw their supplies through 1 mohm meters. The periphery parts are counted at VDD, so the header's drop is in them.
+From the records run at tt (`make energy_parts`), on the schematic slices: the energy bench's 16 reads on a copy of the macro whose blocks draw their supplies through 1 mohm meters. The periphery parts are counted at VDD, so the header's drop is in them.
 
 | Part | Energy a read |
 |---|---|
@@ -83,40 +104,40 @@ From the records run at tt (`make energy_parts`): the energy bench's 16 reads on
 
 ### Wake-up and sleep entry
 
-The first rising edge with CE high must come at least t_wake_setup = 2.5 ns after SLEEP falls. In run 3 at ss_cold t_ready, from SLEEP falling to READY, was 1.26 ns and t_ce, from READY to the release of the CE register's clear, 0.85 ns. The least release-to-edge interval at which the first edge's read worked was 2.08 ns, and a write presented at that interval landed whole. t_ready + t_ce = 2.11 ns lies within 0.03 ns of that least interval. The worst release comes just too late for its first edge, so the first correct read is the one registered a period later: the wake figure is the least interval, a period and a half to that read's falling edge, and its access, 2.08 + 15 + 1.31 = 18.39 ns in run 3 (the last output settled within 10% of the supply 1.31 ns after the falling edge, against 1.32 ns for the access bench's 50% crossing at ss_cold).
+The first rising edge with CE high must come at least t_wake_setup = 2.5 ns after SLEEP falls. In run 5 at ss_cold t_ready, from SLEEP falling to READY, was 1.27 ns and t_ce, from READY to the release of the CE register's clear, 0.85 ns. The least release-to-edge interval at which the first edge's read worked was 2.08 ns, and a write presented at that interval landed whole. t_ready + t_ce = 2.12 ns lies within 0.04 ns of that least interval. The worst release comes just too late for its first edge, so the first correct read is the one registered a period later: the wake figure is the least interval, a period and a half to that read's falling edge, and its access, 2.08 + 15 + 1.58 = 18.66 ns in run 5 (the last output settled within 10% of the supply 1.58 ns after the falling edge, against 1.62 ns for the access bench's 50% crossing at ss_cold).
 
-SLEEP may rise at any time in a cycle whose rising edge registered CE low, and CE must stay low at every edge until t_wake_setup after SLEEP falls. The entry bench raises SLEEP 0.1 ns after such an edge and 0.1 ns before the next one, and at both ends the write before it landed, DOUT held the word read before it and every cell held its value (window_errors 0 at ss_cold and ff_hot in run 3). Outside the window SLEEP was raised once 0.3 ns after the falling edge of a write and once 0.3 ns after the falling edge of a read. Neither is allowed, and both results are recorded rather than judged (run 3). At ss_cold the cut write left all 8 bits of the word at their old value, none between values, and the cut read left DOUT at the byte it held before in all 8 bits; no other cell changed, and the read after the wake-up was right. At ff_hot the write had landed in all 8 bits and the read had reached DOUT before SLEEP rose. So SLEEP rising in the low phase of an access can drop that access whole; the port table asks for the window.
+SLEEP may rise at any time in a cycle whose rising edge registered CE low, and CE must stay low at every edge until t_wake_setup after SLEEP falls. The entry bench raises SLEEP 0.1 ns after such an edge and 0.1 ns before the next one, and at both ends the write before it landed, DOUT held the word read before it and every cell held its value (window_errors 0 at ss_cold and ff_hot in run 5). Outside the window SLEEP was raised once 0.3 ns after the falling edge of a write and once 0.3 ns after the falling edge of a read. Neither is allowed, and both results are recorded rather than judged; the description that follows is of run 3, on the schematic slices, and was not read again in run 5. At ss_cold the cut write left all 8 bits of the word at their old value, none between values, and the cut read left DOUT at the byte it held before in all 8 bits; no other cell changed, and the read after the wake-up was right. At ff_hot the write had landed in all 8 bits and the read had reached DOUT before SLEEP rose. So SLEEP rising in the low phase of an access can drop that access whole; the port table asks for the window.
 
 ### Simulation cost
 
-Run 3, pinned to two cores (`taskset -c 0,1`, so `signoff run -j 2`), took 128.8 minutes of wall time and 250 CPU minutes (user time of `.ci/run` and every process under it, with 1.2 minutes of system time on top). The budget is 200 CPU minutes, aiming at 150, and 110 minutes of wall time on two cores: it is missed by 50 CPU minutes (25%) and by 19 minutes of wall time, so on a 2-core machine this sign-off would also pass the 120-minute limit of CI. The miss stands in `signoff/pending` as sign_off_cost.
+Run 5 took 47.7 minutes of wall time on eight cores (`signoff run -j 8`) and 245.2 CPU minutes (user time of `.ci/run` and every process under it, with 1.2 minutes of system time on top). It was not pinned to two cores. The budget is 200 CPU minutes, aiming at 150, so it is missed by 45 CPU minutes (23%); at 245 CPU minutes a 2-core machine would need over two hours of wall time, past the 120-minute limit of CI. Run 3, on the schematic slices and pinned to two cores, took 250 CPU minutes and 128.8 minutes of wall time. The miss stands in `signoff/pending` as sign_off_cost.
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| march | 153.6 | 200 macro cycles a corner; CPU seconds a cycle 8.47 tt, 13.05 ss_cold, 8.16 ff_hot, 8.60 sf_cold, 7.80 fs_hot |
-| split | 33.2 | 20 mismatch samples at each of 5 corners, a 6-step bisection each |
-| wake | 12.2 | search and timed runs at ss_cold (8.8), phase runs at ff_hot and fs_hot (1.7 each) |
-| access | 10.7 | 5 corners, timing recipe |
-| faults | 9.3 | access_wide (read_snm) 1.7, wlen_from_clk (read_energy at tt) 7.6 |
-| write | 7.8 | 20 samples at sf_cold |
-| entry | 7.5 | 4 decks at each of ss_cold and ff_hot |
-| energy | 7.4 | tt |
-| sleep | 6.7 | ff_hot |
+| march | 149.4 | 200 macro cycles a corner; CPU seconds a cycle 8.28 tt, 11.87 ss_cold (one deck rerun at trtol 1), 8.17 ff_hot, 8.43 sf_cold, 7.92 fs_hot |
+| split | 34.3 | 20 mismatch samples at each of 5 corners, a 6-step bisection each |
+| wake | 12.1 | search and timed runs at ss_cold (8.4), phase runs at ff_hot and fs_hot (1.9 and 1.8) |
+| access | 9.3 | 5 corners, timing recipe |
+| faults | 8.8 | access_wide (read_snm) 1.2, wlen_from_clk (read_energy at tt) 7.6 |
+| write | 8.5 | 20 samples at sf_cold |
+| energy | 7.1 | tt |
+| entry | 7.1 | 4 decks at each of ss_cold and ff_hot |
+| sleep | 6.6 | ff_hot |
 | snm | 1.3 | 30 samples at each of 5 corners |
 
-The command benches print their ngspice user time; for the plain decks and the faults the figure is the time from the first to the last file written in their run folders, one run a core. They add up to 249.7 minutes.
+The command benches print their ngspice user time; for the plain decks and the faults the figure is the time from the first to the last file written in their run folders, one run a core. They add up to 244.5 minutes; the drawn slice's own configuration (DRC, LVS, extraction, its bench at three corners, the rule script and its fault) took under a minute of wall time. On the same access deck at tt, run alone, the extracted slices cost 8% more CPU than the schematic ones (117.8 against 109.2 s, 6,198 against 6,179 Newton iterations over the same time points): the extracted slice has 59 devices where the schematic has 46, and about 300 wire capacitors.
 
-Run 2 cost 574 CPU minutes. What was done since: no more ngspice runs than cores (an iteration cost 24.8 ms with about 20 runs on 8 cores, 16 ms alone); starting every macro deck from initial conditions on the nodes that set the mode instead of an operating point, which fell into gmin stepping for 60 to 100 s a deck; the march's end-of-phase sequences once a corner (200 cycles a corner); the split bench's offset by a 6-step bisection instead of a 51-step staircase, on a read stopped 1.5 ns after the falling edge; a shared register clock with leaner registers and one set of forced slice gates (from 3,168 devices to about 2,750); function decks driving their pins from a pwl through 200 ohm (12% fewer iterations), changing their inputs at the falling edge (5%) and stepping up to 1 ns (3%); and a rerun at trtol 1 only for a deck that stops, in place of a rerun at a relative tolerance of 1e-4. Tried and not kept: the trapezoidal rule from initial conditions (diverged to NaN in a sense window at tt and sf_cold), xmu 0.4 (more iterations), a looser charge tolerance chgtol 1e-13 (half the time points, rejected as a loosened tolerance), a relative tolerance of 2e-3 (read two words wrong without an error), and maxord, itl4, abstol and vntol (no change). The march is 61% of what is left, and ss_cold costs half again as much a cycle as the other corners; the rest of the gap has not been found in this issue.
+Run 2 cost 574 CPU minutes. What was done since: no more ngspice runs than cores (an iteration cost 24.8 ms with about 20 runs on 8 cores, 16 ms alone); starting every macro deck from initial conditions on the nodes that set the mode instead of an operating point, which fell into gmin stepping for 60 to 100 s a deck; the march's end-of-phase sequences once a corner (200 cycles a corner); the split bench's offset by a 6-step bisection instead of a 51-step staircase, on a read stopped 1.5 ns after the falling edge; a shared register clock with leaner registers and one set of forced slice gates (from 3,168 devices to about 2,750); function decks driving their pins from a pwl through 200 ohm (12% fewer iterations), changing their inputs at the falling edge (5%) and stepping up to 1 ns (3%); and a rerun at trtol 1 only for a deck that stops, in place of a rerun at a relative tolerance of 1e-4. Tried and not kept: the trapezoidal rule from initial conditions (diverged to NaN in a sense window at tt and sf_cold), xmu 0.4 (more iterations), a looser charge tolerance chgtol 1e-13 (half the time points, rejected as a loosened tolerance), a relative tolerance of 2e-3 (read two words wrong without an error), and maxord, itl4, abstol and vntol (no change). The march is 61% of what is left, and ss_cold costs half again as much a cycle as the other corners; the rest of the gap has not been found.
 
 The model row and every part that is not built yet stand in `signoff/pending`, which CI prints.
 
 ## Sense slice layout
 
-The sense slice is drawn by `layout/sense_slice.py`, a gdstk script that writes `build/gds/sense_slice.gds` (never committed). It is 3.8 um wide, the pitch of two 1.9 um columns that the array's wire estimates assume, and 74.2 um tall: 282 um2 from the sign-off's sense_slice.area_um2. `doc/sense_slice.png` is drawn from the GDS by `layout/plot.py`, on its side with the bitline end on the left.
+The sense slice is drawn by `layout/sense_slice.py`, a gdstk script that writes `build/gds/sense_slice.gds` (never committed). It is 3.8 um wide, the pitch of two 1.9 um columns that the array's wire estimates assume, and 72.6 um tall: 275.9 um2 from the sign-off's sense_slice.area_um2. `doc/sense_slice.png` is drawn from the GDS by `layout/plot.py`, on its side with the bitline end on the left.
 
 ![sense slice](doc/sense_slice.png)
 
-Each device is a column of diffusion with its gates across it, and the columns follow the signal from the bitlines at the top to DOUT at the bottom: precharge and equalise, the PMOS and NMOS halves of the mux, the write driver, the isolation pair, the amplifier's NMOS pair and tail, its PMOS pair, the output latch's inverters and write stacks, and the keepers and DOUT driver. Rows are on a 0.4 um pitch, alternating contact and gate rows, and metal1 runs along the rows. Metal2 carries nine vertical tracks at the least metal2 pitch of 0.42 um. The NMOS bands each have a substrate tie row and the NWell bands a well tie row: NWell on VDD for precharge, mux and isolation and again for the keepers and driver, and NWell on VDDP for the amplifier's PMOS pair, its inverters and the data inverter.
+Each device is a column of diffusion with its gates across it, and the columns follow the signal from the bitlines at the top to DOUT at the bottom: precharge and equalise, the PMOS and NMOS halves of the mux, the write driver, the isolation pair, the amplifier's NMOS pair and tail, its PMOS pair, the output latch's inverters and write stacks, and the keepers and DOUT driver. The isolation pair is the one place where two legs stand side by side. Rows are on a 0.4 um pitch, alternating contact and gate rows, and metal1 runs along the rows. Metal2 carries nine vertical tracks at the least metal2 pitch of 0.42 um. The NMOS bands each have a substrate tie row and the NWell bands a well tie row: NWell on VDD for precharge, mux and isolation and again for the keepers and driver, and NWell on VDDP for the amplifier's PMOS pair, its inverters and the data inverter.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -128,8 +149,8 @@ Each device is a column of diffusion with its gates across it, and the columns f
 Matching and symmetry:
 
 - The amplifier's NMOS pair has four fingers of 0.4 um a device, in the order AABBBBAA in one diffusion column, so both devices share one centroid and each drain takes two diffusion rows. A dummy at each end shares the tail and has its gate on the tail too. The PMOS pair is drawn the same way with fingers of 0.2 um, whose contacts sit on wider diffusion, and dummies on VDDP.
-- sa and sab run on the tracks either side of tail, each with its gate pads on its own side, and the legs that they touch are centred on tail's track. The extraction gives 10.06 fF of wire on sa and 10.12 fF on sab.
-- The isolation devices and the two halves of the mux are mirrored legs.
+- sa and sab run on the tracks either side of tail, each with its gate pads on its own side, and the legs that they touch are centred on tail's track. The extraction gives 9.83 fF of wire on sa and 9.97 fF on sab.
+- The isolation pair is two mirrored legs side by side on one gate, so sa and sab sit on the same row and the iso line couples into both alike (0.19 fF each). The two halves of the mux are legs of the same shape.
 - Each bitline has a VDD shield on one side and its own column's mux line on the other, so the true and complement lines of a column carry the same load (6.5 to 7.1 fF of drawn wire) and no coupling to each other.
 
 `signoff/slice.toml` (kind analog) judges the drawn slice on its own: the kit's KLayout DRC, netgen LVS against `netlist/sense_slice.sp`, capacitance-only extraction, and at tt, ss_cold and ff_hot the row sense_time on the extracted slice (`benches/slice_sense.sp`: the time from sense enable to DOUT with a 120 mV split and the register load, both polarities, through the real slice drive and seven more extracted slices as its load). It also runs the project's own rule script, `caybank/rules.py`, which measures LU.b (N+ diffusion outside an NWell within 20 um of a substrate tie) and the wide-metal spacing rules on the GDS. Its command is given the netlist under sign-off and fails unless the measured cell is a subcircuit of it. The planted fault `tests/faults/slice_no_ties.patch` leaves the substrate ties out of the layout script and must fail the LU.b row.
