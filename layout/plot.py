@@ -2,9 +2,8 @@
 
 import os
 import sys
-from pathlib import Path
-
 import tempfile
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay

@@ -51,7 +51,7 @@ def pair(source, source_link, dummies):
 # amplifier: sa and sab run either side of tail, each with its gate pads on its own side, and the
 # legs that they touch are centred on tail's track
 FLOOR = [
-    ("nwell", "p"),
+    ("nwell",),
     ("tie", "vdd"),
 
     # precharge and equalise
@@ -82,7 +82,7 @@ FLOOR = [
     ("tie", "vss"),
 
     # isolation, a mirrored pair on one gate, so the edge that cuts it couples into sa and sab alike
-    ("nwell", "p"),
+    ("nwell",),
     ("twin", "p", 0.8, 0.13, [("c", "mbl", ["T2"]), ("g", "iso", "l", "line"), ("c", "sa", ["T3"])],
      [("c", "mblb", ["T6"]), ("g", "iso", "l", "twin"), ("c", "sab", ["T5"])], ("T2", "T6")),
     ("tie", "vdd"),
@@ -95,7 +95,7 @@ FLOOR = [
     ("tie", "vss"),
 
     # amplifier, pmos pair on vddp; fingers of 0.2 um take their contacts on wider diffusion
-    ("nwell", "p"),
+    ("nwell",),
     ("leg", "p", 0.2, 0.25, pair("vddp", [], [("g", "vddp", "l", "line"), ("g", "vddp", "r", "line")]), "T4"),
     ("leg", "p", 0.6, 0.13, [("c", "nsa", ["T2"]), ("g", "sa", "l", ["T3"]), ("c", "vddp", []),
                              ("g", "sab", "r", ["T5"]), ("c", "nsab", ["T6"])], "T4"),
@@ -116,7 +116,7 @@ FLOOR = [
     ("tie", "vss"),
 
     # keepers and output driver
-    ("nwell", "p"),
+    ("nwell",),
     ("leg", "p", 0.6, 0.13, [("c", "q", ["T3"]), ("g", "qb", "l", ["T5"]), ("c", "vdd", []),
                              ("g", "q", "l", ["T3"]), ("c", "qb", ["T5"])]),
     ("leg", "p", 1.0, 0.13, [("c", "dout", ["T4"]), ("g", "qb", "l", ["T5"]), ("c", "vdd", []),
@@ -234,20 +234,23 @@ class Slice:
                 if link == "strap" or "strap" in also:
                     self.rect(GATPOLY, strap[0], self.previous_gate[(net, side)], strap[1], y)
                 if link == "jumper":
-                    self.rect(GATPOLY, pad[0], y - 0.15, pad[1], y + 0.15)
-                    centre = (pad[0] + pad[1]) / 2
-                    self.rect(CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+                    centre = self.gate_pad(pad, y)
                     reach = x0 + 0.1 if side == "l" else x1 - 0.1
                     for level in (y + PITCH, y - PITCH):
                         self.rect(METAL1, min(centre - 0.13, reach), level - METAL1_HALF,
                                   max(centre + 0.13, reach), level + METAL1_HALF)
                     self.rect(METAL1, centre - 0.13, y + PITCH, centre + 0.13, y - PITCH)
                 elif link != "strap":
-                    self.rect(GATPOLY, pad[0], y - 0.15, pad[1], y + 0.15)
-                    centre = (pad[0] + pad[1]) / 2
-                    self.rect(CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+                    centre = self.gate_pad(pad, y)
                     self.connect(net, centre - 0.13, centre + 0.13, y, link)
                 self.previous_gate[(net, side)] = y
+
+    def gate_pad(self, pad, y):
+        """Poly pad with its contact; returns the contact's centre."""
+        self.rect(GATPOLY, pad[0], y - 0.15, pad[1], y + 0.15)
+        centre = (pad[0] + pad[1]) / 2
+        self.rect(CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+        return centre
 
     def tie(self, row, net, well):
         y = row_y(row)
@@ -274,13 +277,13 @@ class Slice:
                 self.label(net, x, top - 0.1 if edge == "top" else bottom + 0.1, "metal2")
 
     def draw(self):
-        row, well_top, well = 0, None, None
+        row, well_top, in_well = 0, None, False
         for position, entry in enumerate(FLOOR):
             if entry[0] == "nwell":
                 # a substrate tie needs three rows to the first device in the nwell
                 if FLOOR[position - 1][0] == "tie":
                     row += 1
-                well_top, well = row, entry[1]
+                well_top, in_well = row, True
                 continue
             if entry[0] == "end":
                 self.bitlines_done = True
@@ -288,10 +291,10 @@ class Slice:
                 last = FLOOR[position - 1]
                 self.rect(NWELL, 0, row_y(well_top) + 0.46, WIDTH,
                           row_y(row - 2) - 0.15 - (0.24 if last[0] == "tie" else 0.31))
-                row, well = row + 1, None
+                row, in_well = row + 1, False
                 continue
             if entry[0] == "tie":
-                self.tie(row, entry[1], "n" if well else "p")
+                self.tie(row, entry[1], "n" if in_well else "p")
                 row += 2
             elif entry[0] == "twin":
                 _, kind, width, length, left, right, centres = entry
