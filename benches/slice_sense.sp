@@ -89,6 +89,17 @@ let bitlines0 = v(blb0) - v(bl0)
 let bitlines1 = v(blb1) - v(bl1)
 let amplifier = v(xslice.sab) - v(xslice.sa)
 
+* start state held through the lead-in, before the first precharge ends
+let lead = (time ge 2e-9) & (time le 7.9e-9)
+if vecmax(lead) lt 0.5
+echo Error: no time point in the lead-in's check window
+end
+let changed = (vecmin((v(xslice.q) - v(xslice.qb)) + 10 * (1 - lead)) lt 0.5 * supply)
+let changed = changed + (vecmin(v(dout) + 10 * (1 - lead)) lt 0.9 * supply)
+if changed > 0
+echo Error: the start state changed in the lead-in
+end
+
 * sense enable of each read
 meas tran sense1 when v(sae)=$&half rise=1
 meas tran sense2 when v(sae)=$&half rise=2
