@@ -16,7 +16,7 @@ DOUTS = [f"v({name})" for name in deck.OUTPUTS]
 
 def access():
     saves = ["v(vdd)", "v(clk)"] + DOUTS
-    saves += ["v(xmacro.sae)"] + [f"v(xmacro.{line}{column})" for line in ("bl", "blb") for column in (14, 15)]
+    saves += ["v(xmacro.sae)", "v(xmacro.wl15)"] + [f"v(xmacro.{line}{column})" for line in ("bl", "blb") for column in (14, 15)]
     return deck.macro_deck(
         "caybank read access, far row, complement read first\n" + HEADER,
         plans.ACCESS_OPERATIONS, plans.ACCESS_WORDS, saves, includes=CELLS,
