@@ -64,10 +64,10 @@ def pins(operations):
     return lines + [""]
 
 
-def column_deck(title, includes, operations, selected, others, saves, output, stop=None):
+def column_deck(title, includes, operations, selected, others, saves, output, stop=None, dout=0):
     """selected is the value stored in the accessed cell, others the value of every other cell of
-    both columns. The deck starts from initial conditions (uic), awake, and fails if its start state
-    changes in the lead-in."""
+    both columns, and dout the level that the slice's output latch starts at. The deck starts from
+    initial conditions (uic), awake, and fails if its start state changes in the lead-in."""
     cells = {f"xr{row}c{column}": selected if (row, column) == (SELECTED_ROW, 0) else others
              for row in range(ROWS) for column in (0, 1)}
     cells.update({f"xr{SELECTED_ROW}c{column}": 1 for column in range(2, COLUMNS)})
@@ -75,7 +75,7 @@ def column_deck(title, includes, operations, selected, others, saves, output, st
 
     nodes = deck.mode_state("", asleep=False)
     nodes.update({name: True for name in ("bl0", "bl1", "blb0", "blb1")})
-    nodes.update(deck.latch_state("xslice", "dout", 0))
+    nodes.update(deck.latch_state("xslice", "dout", dout))
     for index in range(1, 8):
         nodes.update(deck.latch_state(f"xslice{index}", f"dout{index}", 0))
 

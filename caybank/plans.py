@@ -8,6 +8,14 @@ ACCESS_WORDS = patterns.checkerboard()
 ACCESS_WORDS[30], ACCESS_WORDS[31] = 0xAA, 0x55
 ACCESS_OPERATIONS = [("idle",), ("read", 30), ("read", 31), ("read", 30), ("idle",)]
 ACCESS_TIMED = [2, 3]
+ACCESS_SAVES = ["v(vdd)", "v(clk)"] + [f"v({name})" for name in deck.OUTPUTS] + ["v(xmacro.sae)", "v(xmacro.wl15)"]
+ACCESS_SAVES += [f"v(xmacro.{line}{column})" for line in ("bl", "blb") for column in (14, 15)]
+
+
+def access_deck(title, includes):
+    """The access bench's deck: far row, both data polarities, complement read first."""
+    return deck.macro_deck(title, ACCESS_OPERATIONS, ACCESS_WORDS, ACCESS_SAVES, includes=includes,
+                           measures=["wrdata access.txt " + " ".join(ACCESS_SAVES)])
 
 # energy: 16 reads that toggle every output, moving rows every second read
 ENERGY_WORDS = [0xAA if word % 2 == 0 else 0x55 for word in range(WORDS)]

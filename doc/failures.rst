@@ -107,3 +107,13 @@ A start transient counted as a spurious word line
 -------------------------------------------------
 
 The first whole sign-off with the extracted slices failed wake_spurious at ff_hot with 4, one for each release phase: every word line had reached 0.102 V before READY. The peak came 1 ps after the start of each run, where the start from initial conditions lifts all 16 word lines together, and it had been 0.09 to 0.10 V at every corner before. From 2 ns on, the word lines stayed below 0.042 V before READY at ff_hot and below 0.026 V at fs_hot and ss_cold. The wake bench now judges the word lines from the start of the lead-in's check window to READY, and it fails if a release ever comes before that window.
+
+One sense-to-DOUT delay in the model
+------------------------------------
+
+The first block run of the model bench read a stored 1 with DOUT rising, and gave 0.49 + 0.37 = 0.86 ns from the falling edge to DOUT at tt, against 1.00 ns for the access bench on the same macro. In the access run the outputs that rose did so 0.88 ns after the edge and those that fell 1.00 ns after it, since the latch side that pulls DOUT low rises through its keeper into the driver's gate. The column run now reads a stored 0 with DOUT falling first, then writes 1 and reads it back with DOUT rising, and the model takes a delay for each direction.
+
+A split rate that overstated the split at SAE
+---------------------------------------------
+
+The model's split rate was first taken as the bitline split between the word line's 50% points over the time between them: 1.24 mV/ps at tt, so 144 mV at SAE in the model against 117 mV on the transistors. The bitline split peaks as the word line closes and then falls while the amplifier nodes, still connected through the mux and isolation devices, take their share of it before SAE. The rate is now the transistors' split at SAE over the word line's open time (1.01 mV/ps at tt), so it counts that sharing.
