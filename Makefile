@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views tables layout layout_plot test signoff snm300 crossings sleep_records energy_parts register_timing clean
+.PHONY: all views tables layout layout_plot test signoff snm300 crossings sleep_records sleep_temperature energy_parts register_timing clean
 
 all: views tables layout
 
@@ -49,6 +49,12 @@ sleep_records: layout
 	signoff sim records/records.toml wake --corner ss_cold --out $(RECORDS)/wake | tee $(RECORDS)/wake.txt
 	signoff sim records/records.toml wake --corner ss_cold -D sleep_ctrl=$(RECORDS)/sleep_ctrl_half.sp \
 		--out $(RECORDS)/wake_half | tee $(RECORDS)/wake_half.txt
+
+# sleep current of the whole macro at the ff process and 1.32 V, at three temperatures, outside CI
+sleep_temperature: layout
+	mkdir -p $(RECORDS)
+	signoff sim records/records.toml sleep --corner ff_hot --at temp=-20,27,85 -j 3 \
+		--out $(RECORDS)/sleep_temperature | tee $(RECORDS)/sleep_temperature.txt
 
 # read energy by part at tt, outside CI
 energy_parts: layout
