@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views tables layout layout_plot test signoff snm300 crossings sleep_records sleep_temperature energy_parts register_timing clean
+.PHONY: all views tables layout layout_plot test signoff snm300 crossings sleep_records sleep_temperature energy_parts register_timing plots clean
 
 all: views tables layout
 
@@ -64,6 +64,10 @@ energy_parts: layout
 register_timing: layout
 	signoff sim records/records.toml register_timing --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 \
 		--out $(RECORDS)/register_timing | tee $(RECORDS)/register_timing.txt
+
+# the committed plots of the datasheet, drawn from the last sign-off run and the records
+plots:
+	$(PYTHON) doc/plots.py build/signoff/caybank doc --records $(RECORDS)
 
 clean:
 	rm -rf build
