@@ -68,9 +68,9 @@ The drawn slice's own configuration, `signoff/slice.toml`, signed off in run 5 (
 | read energy | 1.594 pJ (run 3) | 1.910 pJ (run 5) | +20% |
 | sense enable to DOUT, slice bench (120 mV split) | 0.307 ns (one run of the slice bench at tt on the schematic slice, 2026-12-25, not a whole sign-off) | 0.467 ns (run 5) | +52% |
 
-Every change comes from wire that the schematic did not carry. The drawn slice puts 6.5 to 7.1 fF of wire on each bitline, 4.7 to 5.8 fF on the mux lines and about 9.9 fF on each amplifier node, whose tracks run 30 um from the isolation pair past both amplifier pairs to the latch's inverters. Until sense enable the amplifier nodes and the mux lines hang on the selected bitline, so the bitlines split about 40% more slowly in the same replica-timed window, and the amplifier nodes, charged through the mux and isolation devices, hold only 45% of the bitline split when sense enable fires (0.72 to 0.82 on the schematic). The amplifier still sees 7.5 to 8.9 of its own offset sigmas at every corner (from the same run, 49 to 57 mV against 5.9 to 6.6 mV), above the 6 of the specification but below the 12 that the plan aimed at. The sense-to-DOUT time grows because the output latch's side that rises does so through its 0.6 um keeper into 5.9 fF of drawn wire and the DOUT driver's gate, and it accounts for most of the access increase. Each read swings one amplifier node, the tail, one latch inverter output and the control lines along the slices fully, which is the added energy: the read energy keeps 4.5% to its 2 pJ limit. Shorter amplifier node tracks (the two pairs beside each other rather than one under the other) are the next change to the slice.
+Every change comes from wire that the schematic did not carry. The drawn slice puts 6.5 to 7.1 fF of wire on each bitline, 4.7 to 5.8 fF on the mux lines and about 9.9 fF on each amplifier node, whose tracks run 30 um from the isolation pair past both amplifier pairs to the latch's inverters. Until sense enable the amplifier nodes and the mux lines hang on the selected bitline, so the bitlines split about 40% more slowly in the same replica-timed window, and the amplifier nodes, charged through the mux and isolation devices, hold only 45% of the bitline split when sense enable fires (0.72 to 0.82 on the schematic). The amplifier still sees 7.3 to 9.0 of its own offset sigmas at every corner (from the same run, 49 to 57 mV against sample sigmas of 6.1 to 6.8 mV), above the 6 of the specification but below the 12 that the plan aimed at. The sense-to-DOUT time grows because the output latch's side that rises does so through its 0.6 um keeper into 5.9 fF of drawn wire and the DOUT driver's gate, and it accounts for most of the access increase. Each read swings one amplifier node, the tail, one latch inverter output and the control lines along the slices fully, which is the added energy: the read energy keeps 4.5% to its 2 pJ limit. Shorter amplifier node tracks (the two pairs beside each other rather than one under the other) are the next change to the slice.
 
-The split bench also measures the mean of the offset: -3.3 to -4.1 mV at the five corners in run 5 (sigma 5.9 to 6.6 mV), against 0.2 mV at tt on the schematic. The rest of the systematic part after the isolation line was mended (see the design failures) is the sum of small differences in the drawn loads of sa and sab (9.83 and 9.97 fF).
+The split bench also measures the mean of the offset: -3.3 to -4.1 mV at the five corners in run 5 (sample sigma 6.1 to 6.8 mV, with n - 1 as signoff takes it), against 0.2 mV at tt on the schematic. The rest of the systematic part after the isolation line was mended (see the design failures) is the sum of small differences in the drawn loads of sa and sab (9.83 and 9.97 fF).
 
 ### Read timing at ss_cold
 
