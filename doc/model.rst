@@ -1,0 +1,175 @@
+Real-number model
+=================
+
+``model/caybank.sv`` is the macro as an event model in SystemVerilog for Icarus Verilog 13 (``iverilog -g2012``). The array is 32 words of 4-state logic (``words``), and the read path is evaluated in real numbers from block figures that the transistor benches measure, so the model's access time and its sense margin move with the netlists. Its ports are those of the macro without the supplies (``clk``, ``ce``, ``we``, ``addr``, ``din``, ``sleep`` and ``dout``), and its timescale is 1 ns / 1 ps.
+
+Parameters
+----------
+
+Every figure is a plusarg (``+name=value``), read once at time 0. A run that lacks one stops with ``$fatal`` naming it. ``caybank/icarus.py`` reads them from a file of ``name value`` lines, where ``#`` starts a comment. ``tests/cases/model_tt.params`` holds estimates at tt until the block runs replace them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Unit
+     - Meaning
+   * - vdd_v
+     - V
+     - Supply, the level that VDDP recovers to.
+   * - t_wordline_ns
+     - ns
+     - Falling CLK (50%) to the selected word line at 50%.
+   * - t_wordline_off_ns
+     - ns
+     - Falling CLK to a read's word line closing (50%).
+   * - split_rate_mv_per_ps
+     - mV/ps
+     - Growth of the bitline split while the word line is open.
+   * - t_sense_enable_ns
+     - ns
+     - Falling CLK to SAE at 50%.
+   * - offset_mv
+     - mV
+     - Systematic sense offset, the v(BL) - v(BLB) at which the amplifier flips.
+   * - offset_sigma_mv
+     - mV
+     - Sigma of the random sense offset.
+   * - split_reference_mv
+     - mV
+     - Amplifier input (split minus offset) of the reference read that gave t_sense_dout_ns.
+   * - t_sense_dout_ns
+     - ns
+     - SAE (50%) to DOUT within 10% of VDD of its level, at split_reference_mv.
+   * - tau_latch_ns
+     - ns
+     - Regeneration time constant of the sense latch.
+   * - t_sense_window_ns
+     - ns
+     - SAE high time. The output latch closes at its end.
+   * - t_write_ns
+     - ns
+     - Falling CLK to the written cell flipped.
+   * - t_ready_ns
+     - ns
+     - SLEEP falling to READY, from a collapsed VDDP.
+   * - t_ce_ns
+     - ns
+     - READY to the release of the CE register's clear.
+   * - t_collapse_ns
+     - ns
+     - Time constant of VDDP collapsing in sleep (waveform shape only).
+   * - offset_seed
+     - integer
+     - 0 gives every slice offset_mv. Any other value draws offset_mv + offset_sigma_mv N(0,1) once for each of the 8 slices, from this seed.
+
+With ``+report`` the model prints one line when each read ends:
+
+.. code-block:: text
+
+   read <t0 ns> word <w> data 0x<hex> access_ns <a> split_at_sae_mv <s> wrong_bits <n>
+
+access_ns runs from the falling edge to the last DOUT bit that changed (0 if none changed), and wrong_bits counts the decided bits that differ from the stored ones.
+
+Operation
+---------
+
+The rising edge registers CE, WE, ADDR and DIN. A read registered with CE high and WE low starts at the falling edge t0. The bitline split grows while the word line is open and is taken at SAE:
+
+.. math::
+
+   s = 1000 \, r \, \max(0, \min(t_{sae}, t_{wl,off}) - t_{wl})
+
+with r the split rate in mV/ps and the times from the falling edge in ns. Slice b sees the input u = +s - o_b for a stored 1 and -s - o_b for a stored 0, where o_b is its offset, and decides 1 when u > 0. A split smaller than the offset therefore reads the wrong bit. The bit reaches DOUT at
+
+.. math::
+
+   t_0 + t_{sae} + t_{sense,dout} + \tau \ln(s_{ref} / |u|)
+
+If the regeneration term exceeds t_sense_window_ns the latch has not resolved when the output latch closes, and the bit lands as x at t0 + t_sae + t_sense_dout + t_sense_window. A stored x reads as x. A bit that lands at the value DOUT already holds leaves DOUT still. At the tt estimates the split at SAE is 110 mV and the access is 1.021 ns for a rising bit and 1.023 ns for a falling one.
+
+A write registered with CE and WE high puts the registered DIN into the registered word at t0 + t_write_ns and never moves DOUT. A cycle registered with CE low does nothing. An unknown CE or WE at the falling edge turns to x whatever the access may have touched, which is DOUT for a possible read and the addressed word for a possible write (every word if the address is unknown).
+
+Sleep and wake-up
+-----------------
+
+SLEEP rising drops READY, puts the CE and WE registers in clear and turns the ADDR and DIN registers to x, since they sit on VDDP. The word lines are clamped, so any part of an access that has not landed (the write into the array, DOUT bits still to come) is dropped. DOUT holds. VDDP decays as vdd_v exp(-(t - t_sleep) / t_collapse_ns).
+
+SLEEP falling starts VDDP's recovery, a half cosine from its present level that reaches vdd_v at READY. No logic reads VDDP. READY rises t_ready_ns after the release if SLEEP is still low. The WE clear releases at READY and the CE clear t_ce_ns later, so an edge before READY + t_ce_ns is a no-operation. ADDR and DIN stay x until the first rising edge after READY.
+
+Time 0 is power-up: VDDP collapsed, READY low, the array, ADDR and DIN registers x, and the CE and WE registers in clear. If SLEEP is low at time 0 the model wakes as from a release at time 0. The output latches power up in an undefined state in silicon, and the model starts DOUT at 0 as the transistor benches do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Contents
+   * - ce_q, we_q
+     - Registered CE and WE, 0 while their clears are asserted
+   * - addr_q, din_q
+     - Registered ADDR and DIN, x from SLEEP rising to the first edge after READY
+   * - ready
+     - READY
+   * - we_clear, ce_clear
+     - Clears of the WE and CE registers
+   * - dout_q
+     - Output latches, driving dout
+   * - vddp_v
+     - VDDP in V, updated at every clock edge and sleep event
+
+Benches
+-------
+
+Every bench runs a fixed number of cycles from fixed seeds at 100 MHz and changes its inputs at the falling edge before the rising edge that registers them. ``caybank/icarus.py`` compiles a bench with the model into ``$SIGNOFF_DIR``, or ``build/model/`` when that is not set, runs it with the plusargs of a parameter file and prints its lines. It exits nonzero on a missing or garbled parameter file, an unknown, repeated or missing name, a compile error, a nonzero exit of vvp (a missing plusarg included) or a missing last line. ``check`` and ``reset`` also exit nonzero when their count is not 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Bench
+     - Last line
+   * - ``python3 -m caybank.icarus check --params FILE``
+     - ``tests/model/caybank_tb.sv``
+     - ``failures = N``
+   * - ``python3 -m caybank.icarus reset --params FILE``
+     - ``tests/model/reset_tb.sv``
+     - ``unknowns = N``
+   * - ``python3 -m caybank.icarus march --params FILE [--seed N]`` (``make model_march``)
+     - ``model/march_record.sv``
+     - ``smallest_split_at_sae_mv = S``
+   * - ``python3 -m caybank.icarus wake --params FILE`` (``make model_wake``)
+     - ``model/wake_record.sv``
+     - ``wake_errors = N``
+
+The self-checking bench keeps a reference memory and runs, in order: the checkerboard, its inverse and the walking one of ``caybank/patterns.py`` written and read back over all 32 words, March C- with 0x00 and 0xFF backgrounds, 4,000 random reads, writes and CE-low cycles, two sleeps of 20 cycles entered 0.1 ns after and 0.1 ns before the end of a CE-low cycle, accesses at edges before READY + t_ce after eight releases, and a write and a read at the first edge t_wake_setup = 2.5 ns after a release. Every word is read back after each sleep. DOUT is compared with the reference just before each rising edge, and any DOUT change outside the low phase of a read is a failure. In sleep CE is high between the edges and low at each edge, with WE, ADDR and DIN toggling. The bench reads t_ready_ns and t_ce_ns itself to place the early edges. It prints the first 20 failures and counts the rest.
+
+The reset test powers up one model with SLEEP low and one with SLEEP high, releases the second, and then sleeps and wakes both three times. The first rising edge comes exactly 2.5 ns after each release (or after time 0) with CE high and writes a word, and the next edge reads it. Just after the first edge, after the write and after the read, dout, ce_q, we_q, addr_q, din_q and ready must be known.
+
+The march record runs 10,000 accesses, March C- over all 32 words and then random reads and writes from ``+seed`` (1 by default), and counts the wrong and unknown bits read. The wake record releases SLEEP at 200 phases, (p + 0.5) x 0.05 ns after a rising edge. At each phase it fills the array, reads a word so that DOUT holds it, sleeps for four cycles and releases, once with a read of the complement word at every edge and once with writes at every edge of the sleep and at the first two edges after the release, followed by a read of every word. The wake time is counted from SLEEP falling to the last DOUT change of the first correct read. An access is judged against the model's own READY and CE clear, so the record checks that the edges before them do nothing and the edges after them work whole. The figures themselves are to be compared with t_ready_ns + t_ce_ns.
+
+Results at the tt estimates
+---------------------------
+
+These come from the estimates in ``tests/cases/model_tt.params``, not from block runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - check
+     - failures = 0
+   * - reset
+     - unknowns = 0
+   * - march, seed 1
+     - 10,000 accesses, 0 bit errors, 0 unknown bits, largest access 1.0231 ns, smallest split at SAE 110.00 mV
+   * - wake
+     - worst wake 17.498 ns at phase 8.525 ns (a release 1.475 ns before an edge), least interval 1.525 ns, 0 wake errors
+   * - check with ``tests/cases/model_slow.params``
+     - failures = 2097
+   * - check with ``tests/faults/model_dout_on_write.patch`` applied
+     - failures = 4108
+
+The worst wake is the release just too late for its first edge, so it is that interval, a period and a half and the access (1.475 + 15 + 1.023 ns). ``model_slow.params`` lowers the split rate to 0.01 mV/ps, which opens 2 mV by SAE against the 3.5 mV offset, so every stored 0 reads as 1. The planted fault ``tests/faults/model_dout_on_write.patch`` makes DOUT take the written data when a write lands.
+
+SLEEP rising outside the entry window is modelled (whatever has not landed is dropped) but no bench checks it, because the transistors drop the access at ss_cold and let it land at ff_hot.

@@ -173,7 +173,7 @@ Run the tests:
 make test
 ```
 
-`.ci/run` installs what it uses, runs the tests, builds the generated views and tables, runs `signoff run` on each configuration in `signoff/` with as many jobs as cores and prints `signoff/pending`. The records outside CI are `make snm300`, `make crossings`, `make sleep_records`, `make energy_parts` and `make register_timing`.
+`.ci/run` installs what it uses, runs the tests, builds the generated views and tables, runs `signoff run` on each configuration in `signoff/` with as many jobs as cores and prints `signoff/pending`. The records outside CI are `make snm300`, `make crossings`, `make sleep_records`, `make energy_parts`, `make register_timing`, `make sleep_temperature`, and the model's `make model_params` and `make model_records`.
 
 ## Ports
 
@@ -216,6 +216,7 @@ SLEEP forces precharge on, turns the mux and isolation devices off, closes the o
 | `tables/` | gm/ID and gate delay tables, built by `python3 -m caybank.tables` from kit sweeps |
 | `signoff/` | `caybank.limits.toml` (the specification's limits, locked), `caybank.toml` (cells, benches, own rows, faults, rebuilt views), `slice.toml` (the drawn slice), `pending` |
 | `records/` | configurations and scripts of the runs recorded outside CI |
-| `tests/` | unit tests; `tests/faults/` holds the planted faults |
+| `tests/` | unit tests; `tests/faults/` holds the planted faults, `tests/model/` the model's self-checking bench and reset test, `tests/cases/` their parameter files |
+| `model/` | the real-number SystemVerilog model (`caybank.sv`) and its march and wake records, described in `doc/model.rst` |
 | `layout/` | `sense_slice.py`, the gdstk script of the sense slice, and `plot.py`, which draws its PNG |
-| `doc/` | design review, design failures, crossings, sleep records, the slice's layout plot |
+| `doc/` | design review, design failures, crossings, sleep records, the real-number model, the slice's layout plot |
