@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from caybank import access, column, deck, plans, sense, split, timing, waves  # noqa: E402
+from caybank import access, column, deck, icarus, plans, sense, split, timing, waves  # noqa: E402
 
 # offset samples of the slice at fixed seeds, the kit's mismatch sections at the corner
 OFFSET_SEEDS = range(1, 9)
@@ -198,11 +198,9 @@ def macro_read(folder, includes):
 
 
 def write_parameters(path, corner, parameters):
-    names = ["vdd_v", "t_wordline_ns", "t_wordline_off_ns", "split_rate_mv_per_ps", "t_sense_enable_ns",
-             "offset_mv", "offset_sigma_mv", "split_reference_mv", "t_sense_dout_fall_ns", "t_sense_dout_rise_ns", "tau_latch_ns",
-             "t_sense_window_ns", "t_write_ns", "t_ready_ns", "t_ce_ns", "t_collapse_ns", "offset_seed"]
     lines = [f"# model parameters at {corner}, written by benches/model.py from its block runs"]
-    lines += [f"{name} {parameters[name]:.6g}" for name in names]
+    lines += [f"{name} {parameters[name]:.6g}" for name in icarus.PARAMETERS if name != "offset_seed"]
+    lines.append(f"offset_seed {parameters['offset_seed']}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -232,10 +230,27 @@ def main(argv=None):
                        "t_collapse_ns": T_COLLAPSE_NS, "offset_seed": 0})
     write_parameters(folder / "model.params", corner, parameters)
 
+    # the model's read of the access sequence, and at the agreement corner the transistors' own
+    try:
+        lines, model_access = icarus.run_bench("access", folder / "model.params")
+        figures = dict(icarus.FIGURE.match(line).groups() for line in lines if icarus.FIGURE.match(line))
+        transistor_access = macro_read(folder / "macro", includes) if corner == arguments.macro_corner else None
+    except (icarus.IcarusError, deck.SimulationError, waves.WaveError, timing.TimingError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    model_split = float(figures["split_at_sae_mv"])
+
     for name, value in parameters.items():
         print(f"{name} = {value:.4f}")
     for seed, value in zip(OFFSET_SEEDS, offsets):
         print(f"offset_seed_{seed}_mv = {value:.2f}")
+    print(f"access_ns = {model_access:.4f}")
+    print(f"model_split_at_sae_mv = {model_split:.2f}")
+    print(f"wrong_bits = {int(figures['wrong_bits'])}")
+    print(f"split_sigmas = {model_split / sigma:.2f}")
+    if transistor_access is not None:
+        print(f"transistor_access_ns = {transistor_access:.4f}")
+        print(f"access_error_pct = {abs(model_access - transistor_access) / transistor_access * 100:.2f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0
 

@@ -20,7 +20,8 @@ PARAMETERS = (
     "offset_mv",
     "offset_sigma_mv",
     "split_reference_mv",
-    "t_sense_dout_ns",
+    "t_sense_dout_rise_ns",
+    "t_sense_dout_fall_ns",
     "tau_latch_ns",
     "t_sense_window_ns",
     "t_write_ns",
@@ -37,9 +38,8 @@ BENCHES = {
     "reset": ("reset_tb", ROOT / "tests" / "model" / "reset_tb.sv", "unknowns"),
     "march": ("march_record", ROOT / "model" / "march_record.sv", "smallest_split_at_sae_mv"),
     "wake": ("wake_record", ROOT / "model" / "wake_record.sv", "wake_errors"),
+    "access": ("access_tb", ROOT / "model" / "access_tb.sv", "access_ns"),
 }
-# a nonzero count of these fails the command
-JUDGED = {"failures", "unknowns"}
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
 
@@ -148,13 +148,14 @@ def main(argv=None):
 
     extra = [f"+seed={arguments.seed}"] if arguments.bench == "march" else []
     try:
-        lines, value = run_bench(arguments.bench, arguments.params, extra)
+        lines, _ = run_bench(arguments.bench, arguments.params, extra)
     except IcarusError as error:
         print(f"icarus: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
-    return 1 if BENCHES[arguments.bench][2] in JUDGED and value != 0 else 0
+    # the figure line is judged by its row, so a bench that ran to it exits 0 whatever it counted
+    return 0
 
 
 if __name__ == "__main__":

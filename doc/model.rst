@@ -6,7 +6,7 @@ Real-number model
 Parameters
 ----------
 
-Every figure is a plusarg (``+name=value``), read once at time 0. A run that lacks one stops with ``$fatal`` naming it. ``caybank/icarus.py`` reads them from a file of ``name value`` lines, where ``#`` starts a comment. ``tests/cases/model_tt.params`` holds estimates at tt until the block runs replace them.
+Every figure is a plusarg (``+name=value``), read once at time 0. A run that lacks one stops with ``$fatal`` naming it. ``caybank/icarus.py`` reads them from a file of ``name value`` lines, where ``#`` starts a comment. The model bench writes such a file at each corner from its block runs (see Parameters from block runs), and ``make model_params`` copies the one at tt to ``tests/cases/model_tt.params`` for the self-checking bench and the reset test.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ Every figure is a plusarg (``+name=value``), read once at time 0. A run that lac
      - Falling CLK to a read's word line closing (50%).
    * - split_rate_mv_per_ps
      - mV/ps
-     - Growth of the bitline split while the word line is open.
+     - Growth of the bitline split while the word line is open, counting the share that the amplifier nodes take before SAE.
    * - t_sense_enable_ns
      - ns
      - Falling CLK to SAE at 50%.
@@ -37,10 +37,13 @@ Every figure is a plusarg (``+name=value``), read once at time 0. A run that lac
      - Sigma of the random sense offset.
    * - split_reference_mv
      - mV
-     - Amplifier input (split minus offset) of the reference read that gave t_sense_dout_ns.
-   * - t_sense_dout_ns
+     - Amplifier input (split minus offset) at which the two sense-to-DOUT delays hold.
+   * - t_sense_dout_rise_ns
      - ns
-     - SAE (50%) to DOUT within 10% of VDD of its level, at split_reference_mv.
+     - SAE (50%) to a rising DOUT within 10% of VDD of its level, at split_reference_mv.
+   * - t_sense_dout_fall_ns
+     - ns
+     - SAE (50%) to a falling DOUT within 10% of VDD of 0, at split_reference_mv.
    * - tau_latch_ns
      - ns
      - Regeneration time constant of the sense latch.
@@ -86,7 +89,9 @@ with r the split rate in mV/ps and the times from the falling edge in ns. Slice 
 
    t_0 + t_{sae} + t_{sense,dout} + \tau \ln(s_{ref} / |u|)
 
-If the regeneration term exceeds t_sense_window_ns the latch has not resolved when the output latch closes, and the bit lands as x at t0 + t_sae + t_sense_dout + t_sense_window. A stored x reads as x. A bit that lands at the value DOUT already holds leaves DOUT still. At the tt estimates the split at SAE is 110 mV and the access is 1.021 ns for a rising bit and 1.023 ns for a falling one.
+where t_sense,dout is the rising or the falling delay, whichever way the bit goes.
+
+If the regeneration term exceeds t_sense_window_ns the latch has not resolved when the output latch closes, and the bit lands as x at t0 + t_sae + t_sense_dout + t_sense_window, with the slower of the two delays. A stored x reads as x. A bit that lands at the value DOUT already holds leaves DOUT still.
 
 A write registered with CE and WE high puts the registered DIN into the registered word at t0 + t_write_ns and never moves DOUT. A cycle registered with CE low does nothing. An unknown CE or WE at the falling edge turns to x whatever the access may have touched, which is DOUT for a possible read and the addressed word for a possible write (every word if the address is unknown).
 
@@ -117,10 +122,38 @@ Time 0 is power-up: VDDP collapsed, READY low, the array, ADDR and DIN registers
    * - vddp_v
      - VDDP in V, updated at every clock edge and sleep event
 
+Parameters from block runs
+--------------------------
+
+The model bench (``benches/model.py``, bench ``model`` of ``signoff/caybank.toml``) is a command bench that simulates the blocks through the corner header and netlist that signoff gives it, with the sense slices extracted, and writes ``model.params`` into its run folder. It runs at every corner of the specification, and the blocks share no results with the other benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Circuit
+     - Parameters
+   * - column
+     - control, register clock and registers, row decoder, slice drive, one slice with both its columns of 16 cells and the rest of the far row, seven more slices as the control lines' load; reads word 30 storing 0 with the other cells at 1 and DOUT falling, writes 1 and reads it back with DOUT rising
+     - t_wordline_ns, t_wordline_off_ns, split_rate_mv_per_ps, t_sense_enable_ns, t_sense_window_ns, t_sense_dout_rise_ns, t_sense_dout_fall_ns, t_write_ns
+   * - slice
+     - the slice alone with its drive and register load, the selected bitlines held at a difference through 2 kohm
+     - offset_mv by a 6-step bisection, then tau_latch_ns from the time for the amplifier nodes to part by half the supply at 50 and 10 mV above that offset
+   * - offsets
+     - the same slice deck with the kit's MOS mismatch sections, at seeds 1 to 8
+     - offset_sigma_mv, the sample sigma of the eight offsets
+   * - wake
+     - the periphery of the column run released from a collapsed VDDP
+     - t_ready_ns (SLEEP at 50% to READY at 50%), t_ce_ns (READY to the CE clear falling through 50%)
+
+The split rate is the split at SAE over the word line's open time (50% to 50%, or to SAE if that comes first). The bitline split peaks as the word line closes and then falls while the amplifier nodes take their share before SAE, so a rate taken at the word line's close would overstate the split at SAE by about a fifth. split_reference_mv is the falling read's amplifier input, and the rising delay is moved to it through tau_latch_ns. t_collapse_ns is 50 ns, a shape only.
+
+The bench then runs the access bench's read on the model (``model/access_tb.sv``: words 30 and 31 hold 0xaa and 0x55, DOUT starts at 0, and the reads of 31 and then 30 are timed) and prints the model's access and its split at SAE in offset sigmas (split_sigmas, the row model_split, at least 6 at every corner). At tt it also runs the access bench's own deck on the macro's transistors and prints the difference of the two access times as access_error_pct (the row model_agreement, at most 15%). A sense enable fired from the input of its delay chain (the planted fault ``tests/faults/sae_from_chain_input.patch``) comes before the word line opens, so the model's split at SAE is 0 and model_split fails.
+
 Benches
 -------
 
-Every bench runs a fixed number of cycles from fixed seeds at 100 MHz and changes its inputs at the falling edge before the rising edge that registers them. ``caybank/icarus.py`` compiles a bench with the model into ``$SIGNOFF_DIR``, or ``build/model/`` when that is not set, runs it with the plusargs of a parameter file and prints its lines. It exits nonzero on a missing or garbled parameter file, an unknown, repeated or missing name, a compile error, a nonzero exit of vvp (a missing plusarg included) or a missing last line. ``check`` and ``reset`` also exit nonzero when their count is not 0.
+Every bench runs a fixed number of cycles from fixed seeds at 100 MHz and changes its inputs at the falling edge before the rising edge that registers them. ``caybank/icarus.py`` compiles a bench with the model into ``$SIGNOFF_DIR``, or ``build/model/`` when that is not set, runs it with the plusargs of a parameter file and prints its lines. It exits nonzero on a missing or garbled parameter file, an unknown, repeated or missing name, a compile error, a nonzero exit of vvp (a missing plusarg included) or a missing last line. A bench that runs to its last line exits 0, and its row in the sign-off judges the count.
 
 .. list-table::
    :header-rows: 1
@@ -134,10 +167,13 @@ Every bench runs a fixed number of cycles from fixed seeds at 100 MHz and change
    * - ``python3 -m caybank.icarus reset --params FILE``
      - ``tests/model/reset_tb.sv``
      - ``unknowns = N``
-   * - ``python3 -m caybank.icarus march --params FILE [--seed N]`` (``make model_march``)
+   * - ``python3 -m caybank.icarus access --params FILE`` (in the model bench)
+     - ``model/access_tb.sv``
+     - ``access_ns = T``
+   * - ``python3 -m caybank.icarus march --params FILE [--seed N]`` (``make model_records``)
      - ``model/march_record.sv``
      - ``smallest_split_at_sae_mv = S``
-   * - ``python3 -m caybank.icarus wake --params FILE`` (``make model_wake``)
+   * - ``python3 -m caybank.icarus wake --params FILE`` (``make model_records``)
      - ``model/wake_record.sv``
      - ``wake_errors = N``
 

@@ -13,6 +13,23 @@ module access_tb;
 
   caybank macro (.clk, .ce, .we, .addr, .din, .sleep, .dout);
 
+  // figures of the timed reads, the second and third read of the run, taken as each read ends
+  real access_ns = 0.0;
+  real split_at_sae_mv = 1.0e9;
+  integer wrong_bits = 0;
+  integer reads = 0;
+
+  always @(macro.read_done) begin
+    reads = reads + 1;
+    if (reads > 1) begin
+      if (macro.access_ns > access_ns)
+        access_ns = macro.access_ns;
+      if (macro.split_at_sae_mv < split_at_sae_mv)
+        split_at_sae_mv = macro.split_at_sae_mv;
+      wrong_bits = wrong_bits + macro.wrong_bits;
+    end
+  end
+
   task automatic cycle(input logic enable, input logic write, input logic [4:0] word, input logic [7:0] data);
     // inputs change at the falling edge before the rising edge that registers them
     ce = enable;
@@ -32,13 +49,22 @@ module access_tb;
     cycle(0, 0, 0, 0);
 
     // idle, read 30 (complement first), then the timed reads of 31 and 30
-    $display("timed reads follow");
     cycle(0, 0, 0, 0);
     cycle(1, 0, 30, 0);
     cycle(1, 0, 31, 0);
     cycle(1, 0, 30, 0);
-    cycle(0, 0, 0, 0);
-    $display("dout = 0x%h", dout);
+
+    // idle cycles, so a read whose DOUT lands a period late still ends
+    repeat (3)
+      cycle(0, 0, 0, 0);
+
+    if (reads != 3)
+      $fatal(1, "access_tb: %0d reads ended, 3 expected", reads);
+    if (dout !== 8'haa)
+      $display("dout ended at 0x%h, 0xaa expected", dout);
+    $display("split_at_sae_mv = %0.2f", split_at_sae_mv);
+    $display("wrong_bits = %0d", wrong_bits + (dout !== 8'haa));
+    $display("access_ns = %0.4f", access_ns);
     $finish;
   end
 endmodule

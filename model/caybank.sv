@@ -23,7 +23,8 @@ module caybank (
     real offset_mv;
     real offset_sigma_mv;
     real split_reference_mv;
-    real t_sense_dout_ns;
+    real t_sense_dout_rise_ns;
+    real t_sense_dout_fall_ns;
     real tau_latch_ns;
     real t_sense_window_ns;
     real t_write_ns;
@@ -74,6 +75,10 @@ module caybank (
         if (!$value$plusargs({name, "=%f"}, value))
             $fatal(1, "caybank: plusarg +%s is missing", name);
         return value;
+    endfunction
+
+    function automatic real slower_dout_ns;
+        return t_sense_dout_rise_ns > t_sense_dout_fall_ns ? t_sense_dout_rise_ns : t_sense_dout_fall_ns;
     endfunction
 
     function automatic real magnitude(input real value);
@@ -205,16 +210,18 @@ module caybank (
                 resolved = regeneration_ns <= t_sense_window_ns;
             end
 
+            // DOUT falls more slowly than it rises, and an unknown bit takes the slower
             if ($isunknown(stored[b])) begin
                 value[b] = 1'bx;
-                land_ns[b] = t_sense_enable_ns + t_sense_dout_ns;
+                land_ns[b] = t_sense_enable_ns + slower_dout_ns();
             end else if (!resolved) begin
                 // still regenerating when the output latch closes
                 value[b] = 1'bx;
-                land_ns[b] = t_sense_enable_ns + t_sense_dout_ns + t_sense_window_ns;
+                land_ns[b] = t_sense_enable_ns + slower_dout_ns() + t_sense_window_ns;
             end else begin
                 value[b] = input_mv > 0.0;
-                land_ns[b] = t_sense_enable_ns + t_sense_dout_ns + regeneration_ns;
+                land_ns[b] = t_sense_enable_ns + (value[b] ? t_sense_dout_rise_ns : t_sense_dout_fall_ns)
+                             + regeneration_ns;
             end
 
             if (!$isunknown(stored[b]) && (input_mv > 0.0) != stored[b])
@@ -279,7 +286,8 @@ module caybank (
         offset_mv = figure("offset_mv");
         offset_sigma_mv = figure("offset_sigma_mv");
         split_reference_mv = figure("split_reference_mv");
-        t_sense_dout_ns = figure("t_sense_dout_ns");
+        t_sense_dout_rise_ns = figure("t_sense_dout_rise_ns");
+        t_sense_dout_fall_ns = figure("t_sense_dout_fall_ns");
         tau_latch_ns = figure("tau_latch_ns");
         t_sense_window_ns = figure("t_sense_window_ns");
         t_write_ns = figure("t_write_ns");
