@@ -81,10 +81,12 @@ model_params: layout
 	  grep -v '^#' $(RECORDS)/model_tt/spec/model/tt/model.params; } > tests/cases/model_tt.params
 
 # the model's long records at every corner's parameters: a march of 10,000 operations, and the
-# wake-up at 200 release phases, outside CI
+# wake-up at 200 release phases, outside CI. signoff sim judges model_agreement at every corner it
+# runs, where the bench reads the macro at tt alone, so its status is not taken; a corner whose block
+# runs failed has no model.params and stops the loop.
 model_records: layout
 	mkdir -p $(RECORDS)
-	signoff sim signoff/caybank.toml model --corner $(MODEL_CORNERS) -j 2 --out $(RECORDS)/model > $(RECORDS)/model.txt
+	-signoff sim signoff/caybank.toml model --corner $(MODEL_CORNERS) -j 2 --out $(RECORDS)/model > $(RECORDS)/model.txt
 	cat $(RECORDS)/model.txt
 	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
 		params=$(RECORDS)/model/spec/model/$$corner/model.params; \

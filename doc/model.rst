@@ -183,29 +183,11 @@ The reset test powers up one model with SLEEP low and one with SLEEP high, relea
 
 The march record runs 10,000 accesses, March C- over all 32 words and then random reads and writes from ``+seed`` (1 by default), and counts the wrong and unknown bits read. The wake record releases SLEEP at 200 phases, (p + 0.5) x 0.05 ns after a rising edge. At each phase it fills the array, reads a word so that DOUT holds it, sleeps for four cycles and releases, once with a read of the complement word at every edge and once with writes at every edge of the sleep and at the first two edges after the release, followed by a read of every word. The wake time is counted from SLEEP falling to the last DOUT change of the first correct read. An access is judged against the model's own READY and CE clear, so the record checks that the edges before them do nothing and the edges after them work whole. The figures themselves are to be compared with t_ready_ns + t_ce_ns.
 
-Results at the tt estimates
----------------------------
+Results
+-------
 
-These come from the estimates in ``tests/cases/model_tt.params``, not from block runs.
+The model records (``make model_records``) run the model bench at the five corners and then the march and wake records in Icarus at each corner's parameters. The figures of the run on commit caab885 are in the datasheet's Real-number model section. At every corner the march read its 10,000 accesses without an error, and the wake record found no access that went wrong and none that landed before READY. The worst wake-up, 18.61 ns at ss_cold, is a release 2.08 ns before an edge, just too late for that edge: 2.08 + 15 + 1.58 ns. The wake bench on the transistors gave 18.66 ns in run 5.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Result
-   * - check
-     - failures = 0
-   * - reset
-     - unknowns = 0
-   * - march, seed 1
-     - 10,000 accesses, 0 bit errors, 0 unknown bits, largest access 1.0231 ns, smallest split at SAE 110.00 mV
-   * - wake
-     - worst wake 17.498 ns at phase 8.525 ns (a release 1.475 ns before an edge), least interval 1.525 ns, 0 wake errors
-   * - check with ``tests/cases/model_slow.params``
-     - failures = 2097
-   * - check with ``tests/faults/model_dout_on_write.patch`` applied
-     - failures = 4108
-
-The worst wake is the release just too late for its first edge, so it is that interval, a period and a half and the access (1.475 + 15 + 1.023 ns). ``model_slow.params`` lowers the split rate to 0.01 mV/ps, which opens 2 mV by SAE against the 3.5 mV offset, so every stored 0 reads as 1. The planted fault ``tests/faults/model_dout_on_write.patch`` makes DOUT take the written data when a write lands.
+The march and the wake record take the systematic offset in every slice (offset_seed 0). With ``tests/cases/model_slow.params``, the tt estimates with the split rate lowered to 0.01 mV/ps (2 mV at SAE against a 3.5 mV offset), the self-checking bench reports 2097 failures, since every stored 0 reads as 1.
 
 SLEEP rising outside the entry window is modelled (whatever has not landed is dropped) but no bench checks it, because the transistors drop the access at ss_cold and let it land at ff_hot.

@@ -27,6 +27,8 @@ caybank is a 32-word by 8-bit clocked SRAM macro for the IHP SG13G2 process, bui
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, is the macro's reference manual: ports, timing diagrams, the timing and specification tables with the netlist and run of every figure, area, the main curves and a comparison with the kit's own SRAM macro.
+
 Every figure below names the run that made it. Run 5 is the whole sign-off of commit e01ecc9 on a clean clone (`.ci/run` with an empty HOME on eight cores, 2026-12-25). In its macro benches the eight sense slices are the netlist extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads, so these figures are marked extracted. read_snm simulates the bitcell's schematic alone. Run 3 (commit 9ad432e) is the last whole sign-off with schematic slices.
 
 | Row | Limit | Figure | Netlist | Corner | Run |
@@ -47,7 +49,10 @@ Every figure below names the run that made it. Run 5 is the whole sign-off of co
 | wake_access (own row) | 0 wrong reads after a release, 0 writes dropped at the least interval | 0 at each corner | extracted slices | ss_cold, ff_hot, fs_hot | run 5 |
 | sleep_entry (own row) | 0 cells, held DOUT samples or reads wrong at either end of the entry window | 0 at each corner | extracted slices | ss_cold, ff_hot | run 5 |
 | vddp_settled (own row) | collapsed VDDP drifting at most 1 mV/us either way | -0.163 mV/us | extracted slices | ff_hot | run 5 |
-| model_agreement | within 15% | not measured: the model is not built yet (pending) | | tt | |
+| model_agreement | within 15% | 2.05% (model 0.983 ns, transistors 1.003 ns) | model against extracted slices | tt | model records |
+| model_split (own row) | at least 6 offset sigmas | 18.6 (18.6 to 23.4 at the five corners) | model, sigma from 8 offset runs of the extracted slice | ff_hot | model records |
+| model_function (own row) | 0 failures | 0 | model | tt parameters | signoff sim, commit caab885 |
+| model_reset (own row) | 0 unknown outputs or registers | 0 | model | tt parameters | signoff sim, commit caab885 |
 
 The drawn slice's own configuration, `signoff/slice.toml`, signed off in run 5 (SIGNOFF PASS): the kit's DRC clean, LVS matched, and its rows on the extracted slice alone.
 
@@ -157,9 +162,29 @@ Matching and symmetry:
 
 In `signoff/caybank.toml` the sense slice has its layout with parasitics "c", so every macro bench simulates eight extracted slices. The control lines along the slices lost their wire estimates from `netlist/caybank.sp`, since the extracted slices carry them, and the wire loads between blocks that are still schematic stay.
 
+## Real-number model
+
+`model/caybank.sv` is the macro as a real-number SystemVerilog model for Icarus Verilog, described in `doc/model.rst`. Its read path is the chain of the circuit: the word line opens t_wordline after the falling edge, the bitline split grows at the split rate until the word line closes or SAE fires, each slice's amplifier decides on that split against its offset and resolves with the latch's time constant, and DOUT follows after the sense-to-DOUT delay of its direction. A split smaller than the offset reads the wrong bit. Sleep follows the circuit too: SLEEP clamps and clears at once and drops whatever of an access has not landed, VDDP collapses and recovers, READY comes t_ready after the release, and the CE clear t_ce later.
+
+The model bench (`benches/model.py`) makes the parameters at each corner from block runs of the transistors with the slices extracted, runs the access bench's read on the model, and at tt runs the same read on the macro. The model records (`make model_records`, commit caab885, 2026-12-25) gave:
+
+| Corner | Model access | Transistors, run 5 | Split at SAE | Offset sigma, 8 runs | Split in sigmas | March, 10,000 accesses | Worst wake-up, 200 phases |
+|---|---|---|---|---|---|---|---|
+| tt | 0.983 ns | 1.003 ns | 116.9 mV | 5.00 mV | 23.4 | 0 errors | 17.36 ns |
+| ss_cold | 1.582 ns | 1.624 ns | 110.5 mV | 5.21 mV | 21.2 | 0 errors | 18.61 ns (18.66 ns, run 5) |
+| ff_hot | 0.713 ns | 0.722 ns | 103.2 mV | 5.54 mV | 18.6 | 0 errors | 16.79 ns |
+| sf_cold | 1.260 ns | 1.287 ns | 94.4 mV | 4.97 mV | 19.0 | 0 errors | 17.84 ns |
+| fs_hot | 1.279 ns | 1.300 ns | 112.7 mV | 5.15 mV | 21.9 | 0 errors | 18.05 ns |
+
+The model is 1.3 to 2.6% faster than the transistors at every corner. The model bench's 8 offset runs give a sigma of 5.0 to 5.5 mV, below the 6.1 to 6.8 mV of the split bench's 20 samples; at the latter the splits would be 15 to 18 sigmas.
+
+The self-checking bench (`tests/model/caybank_tb.sv`) and the reset test (`tests/model/reset_tb.sv`) run in the sign-off as command benches with the rows model_function and model_reset, at the parameters of the model bench at tt (`tests/cases/model_tt.params`, written by `make model_params`). The planted fault `tests/faults/model_dout_on_write.patch` makes DOUT take the data of a write and must fail model_function, and `tests/faults/sae_from_chain_input.patch` fires SAE from the input of its delay chain and must fail model_split.
+
+The macro has no synthesised logic. Its decoders and control are transistor netlists, and the only SystemVerilog is the model and its benches, which are not hardware. So the kit's stock OpenROAD flow does not apply, and there is no flow script and no slack row.
+
 ## Sign-off and tests
 
-The sign-off needs the `signoff` tool, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The sign-off needs the `signoff` tool, ngspice 45, Icarus Verilog (iverilog and vvp, for the model) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the sign-off:
 
@@ -211,7 +236,7 @@ SLEEP forces precharge on, turns the mux and isolation devices off, closes the o
 | Path | Contents |
 |---|---|
 | `netlist/` | one subcircuit a file; `array.sp` and `row_decoder.sp` are typed out by the scripts beside them |
-| `benches/` | plain decks (`snm.sp`, `slice_sense.sp`, and `access.sp`, `energy.sp` typed out by `gen_decks.py`) and command benches (`march.py`, `wake.py`, `entry.py`, `split.py`, `write.py`, and for the records `sleep_clock.py`, `energy_parts.py`, `register_timing.py`) |
+| `benches/` | plain decks (`snm.sp`, `slice_sense.sp`, and `access.sp`, `energy.sp` typed out by `gen_decks.py`) and command benches (`march.py`, `wake.py`, `entry.py`, `split.py`, `write.py`, `model.py`, and for the records `sleep_clock.py`, `energy_parts.py`, `register_timing.py`) |
 | `caybank/` | deck writer, patterns, sleep bench, butterfly SNM, sizing from the tables, read-back check, the rule script and the measurements of the benches |
 | `tables/` | gm/ID and gate delay tables, built by `python3 -m caybank.tables` from kit sweeps |
 | `signoff/` | `caybank.limits.toml` (the specification's limits, locked), `caybank.toml` (cells, benches, own rows, faults, rebuilt views), `slice.toml` (the drawn slice), `pending` |
@@ -219,4 +244,4 @@ SLEEP forces precharge on, turns the mux and isolation devices off, closes the o
 | `tests/` | unit tests; `tests/faults/` holds the planted faults, `tests/model/` the model's self-checking bench and reset test, `tests/cases/` their parameter files |
 | `model/` | the real-number SystemVerilog model (`caybank.sv`) and its march and wake records, described in `doc/model.rst` |
 | `layout/` | `sense_slice.py`, the gdstk script of the sense slice, and `plot.py`, which draws its PNG |
-| `doc/` | design review, design failures, crossings, sleep records, the real-number model, the slice's layout plot |
+| `doc/` | the datasheet with its plots (drawn by `plots.py`), the real-number model, design review, design failures, crossings, sleep records, the slice's layout plot |
