@@ -103,7 +103,8 @@ def compile_bench(top, sources, output):
         if not Path(source).is_file():
             raise IcarusError(f"no source {source}")
     output.parent.mkdir(parents=True, exist_ok=True)
-    result = _call(["iverilog", "-g2012", "-Wall", "-o", str(output), "-s", top] + [str(s) for s in sources])
+    result = _call(["iverilog", "-g2012", "-Wall", "-I", str(MODEL.parent), "-o", str(output), "-s", top]
+                   + [str(s) for s in sources])
     if result.stderr:
         print(result.stderr, end="", file=sys.stderr)
     if result.returncode != 0:

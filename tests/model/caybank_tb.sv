@@ -10,15 +10,7 @@ module caybank_tb;
     localparam int SLEEP_CYCLES = 20;
     localparam int SHORT_SLEEP_CYCLES = 4;
 
-    logic clk = 1'b0;
-    logic ce = 1'b0;
-    logic we = 1'b0;
-    logic [4:0] addr = '0;
-    logic [7:0] din = '0;
-    logic sleep = 1'b0;
-    wire [7:0] dout;
-
-    caybank dut (.clk, .ce, .we, .addr, .din, .sleep, .dout);
+    `include "pins.svh"
 
     real t_ready_ns;
     real t_ce_ns;
