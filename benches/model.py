@@ -28,7 +28,7 @@ COLUMN_OPERATIONS = [("read",), ("write", 1), ("read",)]
 MIN_OPEN_NS = 0.05
 WAKE_RELEASE_NS = deck.START_NS
 WAKE_STOP_NS = WAKE_RELEASE_NS + 5.0
-# the model's output latch holds no power-up state of its own, nor is its VDDP collapse timed
+# the collapse of VDDP in sleep is a shape in the model, not a measured figure
 T_COLLAPSE_NS = 50.0
 
 

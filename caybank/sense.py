@@ -15,10 +15,7 @@ APPLY_NS = 0.1
 SENSE_NS = 0.6
 DECIDE_NS = 1.5
 STOP_NS = 1.6
-# A trial needs only the decision. With a 20 ps step limit the six samples tried at tt and ss_cold
-# decided as with 5 ps, in two thirds of the time. The regeneration runs keep 5 ps for their edges.
-TRIAL_STEP_PS = 20
-REGENERATION_STEP_PS = 5
+STEP_PS = 5
 COMMON_MODE_V = 0.1
 
 # regeneration runs, at these amplifier inputs above the offset found
@@ -50,14 +47,17 @@ def offset_deck(includes, bisections=BISECTIONS, range_v=RANGE_V, regeneration=F
 
     # the search keeps its bounds in the const plot, since every tran makes a plot of its own
     def trial(value):
-        return [f"alterparam difference = {value}", "reset", f"tran {TRIAL_STEP_PS}p {STOP_NS}n",
+        return [f"alterparam difference = {value}", "reset", f"tran {STEP_PS}p {STOP_NS}n",
                 f"meas tran positive find v(xslice.sa) at={DECIDE_NS}n",
                 f"meas tran negative find v(xslice.sab) at={DECIDE_NS}n",
                 f"echo trial {value} $&positive $&negative",
                 'set positive = "$&positive"', 'set negative = "$&negative"', "setplot const"]
 
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(sae) v(xslice.sa) v(xslice.sab)"]
+    lines += [".control", "set num_threads=1"]
+    if regeneration:
+        lines += ["set wr_singlescale", "set wr_vecnames", "save v(sae) v(xslice.sa) v(xslice.sab)"]
+    else:
+        lines += ["save v(xslice.sa) v(xslice.sab)"]
     lines += trial(-range_v) + trial(range_v)
     lines += [f"let low = {-range_v}", f"let high = {range_v}", "let count = 0", f"while count < {bisections}",
               "let middle = (low + high) / 2", 'set middle = "$&middle"']
@@ -68,7 +68,7 @@ def offset_deck(includes, bisections=BISECTIONS, range_v=RANGE_V, regeneration=F
     if regeneration:
         for index, above in enumerate(REGENERATION_MV):
             lines += [f"let input = (low + high) / 2 + {above / 1000}", 'set input = "$&input"',
-                      "alterparam difference = $input", "reset", f"tran {REGENERATION_STEP_PS}p {STOP_NS}n",
+                      "alterparam difference = $input", "reset", f"tran {STEP_PS}p {STOP_NS}n",
                       f"wrdata regeneration_{index}.txt v(sae) v(xslice.sa) v(xslice.sab)", "setplot const"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -405,10 +405,10 @@ The kit ships its own single-port macros. The figures below are from the datashe
      - 256 words of 8 bits, 2,048 bits
      - 32 words of 8 bits, 256 bits
    * - access time and its reference edge
-     - 3.00 ns rising DOUT, 2.93 ns falling, from the rising clock edge (5.03 / 4.91 ns at 1.08 V, 125 C)
+     - 3.00 / 2.93 ns (the table's rising and falling entries, which it does not define further), from the rising clock edge (5.03 / 4.91 ns at 1.08 V, 125 C)
      - 1.00 ns from the falling edge, so 6.00 ns from the rising edge at 100 MHz; 1.62 ns from the falling edge at ss_cold
    * - energy
-     - 13.29 uW/MHz "total typical power", 13.3 pJ a cycle; the document does not say whether for a read or a write
+     - 13.29 uW/MHz "total typical power", which the document gives as 13.3 pJ a toggle without saying whether a read or a write
      - 1.91 pJ a read at 100 MHz
    * - leakage or standby
      - 24.75 nW at 25 C (about 21 nA), 163.3 nW at 1.08 V and 125 C; no sleep mode

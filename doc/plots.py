@@ -124,8 +124,16 @@ def save(fig, out, name, caption):
     print(f"{path}: {caption}")
 
 
+# names that stand for a folder's path in the captions, such as a sign-off run's name
+LABELS = {}
+
+
 def source(folder):
-    return f"Drawn by doc/plots.py from {folder}."
+    text = str(folder)
+    for path, label in LABELS.items():
+        if text.startswith(path):
+            text = label + text[len(path):]
+    return f"Drawn by doc/plots.py from {text}."
 
 
 def side_legend(axis):
@@ -625,7 +633,13 @@ def main(argv=None):
     parser.add_argument("--t-ready", type=float, default=1.27, help="ns, for the sleep timing diagram")
     parser.add_argument("--t-ce", type=float, default=0.85, help="ns, for the sleep timing diagram")
     parser.add_argument("--t-access", type=float, default=1.62, help="ns, for both timing diagrams")
+    parser.add_argument("--run-label", help="a name for RUN in the captions, such as the run's name")
+    parser.add_argument("--records-label", help="a name for the records folder in the captions")
     arguments = parser.parse_args(argv)
+    if arguments.run_label:
+        LABELS[str(arguments.run)] = arguments.run_label
+    if arguments.records_label and arguments.records:
+        LABELS[str(arguments.records)] = arguments.records_label
 
     # every input is read before a file is written, so a missing one leaves no plot behind
     try:

@@ -74,6 +74,37 @@ The figures are from one run of ``make sleep_records`` on commit 3b50ef8 (2026-1
 
 With the clock running VDDP rests 10 mV lower than with it stopped, and the current is 1.9% higher. A clock held at mid-rail leaves the current unchanged to three digits. Halving the header delays READY by 0.24 ns and moves the least interval, and so the wake time, by 0.30 and 0.35 ns.
 
+Sleep current against temperature
+---------------------------------
+
+``make sleep_temperature`` runs the sleep bench at the ff process and 1.32 V at -20, 27 and 85 C (``signoff sim --at temp=...``, extracted slices). The figures are from one run on commit 0a87301 (2026-12-25), and the datasheet's plot is drawn from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Sleep current
+     - VDDP in the window
+     - VDDP drift
+     - Bits lost
+   * - -20 C
+     - 0.208 uA
+     - 0.289 V
+     - -5.0 mV/us
+     - 0
+   * - 27 C
+     - 0.200 uA
+     - 0.239 V
+     - -2.3 mV/us
+     - 0
+   * - 85 C
+     - 0.892 uA
+     - 0.052 V
+     - -0.16 mV/us
+     - 0
+
+The bench's 30 us settle is sized for 85 C, where the periphery leaks fastest. At -20 and 27 C VDDP was still falling faster than the 1 mV/us that vddp_settled allows, so those two currents are not settled figures. While VDDP falls, the decap supplies part of the periphery's leakage, and the header, whose leakage grows with its drain voltage, carries a little less than it will once VDDP has settled. The two figures are therefore likely somewhat below the settled currents; how far was not measured.
+
 Not run
 -------
 
