@@ -67,8 +67,12 @@ register_timing: layout
 		--out $(RECORDS)/register_timing | tee $(RECORDS)/register_timing.txt
 
 # the committed plots of the datasheet, drawn from the last sign-off run and the records
+PLOTS_RUN ?= build/signoff/caybank
+PLOTS_LABEL ?= the last sign-off
+PLOTS_RECORDS_LABEL ?= the records
 plots:
-	$(PYTHON) doc/plots.py build/signoff/caybank doc --records $(RECORDS)
+	$(PYTHON) doc/plots.py $(PLOTS_RUN) doc --records $(RECORDS) --run-label "$(PLOTS_LABEL)" \
+		--records-label "$(PLOTS_RECORDS_LABEL)"
 
 MODEL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 

@@ -109,21 +109,21 @@ Read access is measured from the falling CLK edge (50%) at the macro pin to the 
      - 0.722
      - 1.287
      - 1.300
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - read access, the model (ns)
      - 0.983
      - 1.582
      - 0.713
      - 1.260
      - 1.279
-     - model, model records
+     - model, run 7
    * - t_ready, SLEEP falling to READY (ns)
      - 0.76
      - 1.19 (1.27)
      - 0.56
      - 0.94
      - 0.99
-     - model bench's wake block run, model records; in brackets the wake bench at ss_cold, extracted slices, run 5
+     - model bench's wake block run, run 7; in brackets the wake bench at ss_cold, extracted slices, run 7
    * - t_ce, READY to the CE clear's release (ns)
      - 0.62
      - 0.84 (0.85)
@@ -137,7 +137,7 @@ Read access is measured from the falling CLK edge (50%) at the macro pin to the 
      - 16.79
      - 17.84
      - 18.05
-     - model, 200 release phases, model records; in brackets the wake bench, extracted slices, run 5
+     - model, 200 release phases, model records; in brackets the wake bench, extracted slices, run 7
 
 .. list-table::
    :header-rows: 1
@@ -156,15 +156,15 @@ Read access is measured from the falling CLK edge (50%) at the macro pin to the 
      - as above
    * - t_wake_setup, SLEEP falling to the first rising edge with CE high
      - 2.5 ns
-     - published; t_ready + t_ce is 2.12 ns at ss_cold (run 5)
+     - published; t_ready + t_ce is 2.12 ns at ss_cold (run 7)
    * - sleep entry
      - SLEEP rising in a cycle whose rising edge registered CE low
-     - both ends simulated at ss_cold and ff_hot, run 5
+     - both ends simulated at ss_cold and ff_hot, run 7
 
 Specification
 -------------
 
-Every figure names the netlist it comes from and its run. Run 5 is the whole sign-off of commit e01ecc9 on a clean clone (2026-12-25). In its macro benches the eight sense slices are the netlist extracted from their layout with capacitance, and every other block is its schematic with estimated wire loads, which is marked "extracted slices" below. The model records are ``make model_records`` on commit caab885 (2026-12-25): the model bench at all five corners, with the slices extracted, then the model's march and wake records in Icarus at each corner's parameters.
+Every figure names the netlist it comes from and its run. Run 7 is the whole sign-off of commit ba1d766 on a clean clone (``.ci/run`` with an empty HOME, 2026-12-25), and it gave every transistor figure of run 5 (commit e01ecc9) again to the printed digits. In its macro benches the eight sense slices are the netlist extracted from their layout with capacitance, and every other block is its schematic with estimated wire loads, which is marked "extracted slices" below. The model records are ``make model_records`` on commit caab885 (2026-12-25): the model bench at all five corners, with the slices extracted, then the model's march and wake records in Icarus at each corner's parameters. The model bench in run 7 gave the same parameters and figures.
 
 .. list-table::
    :header-rows: 1
@@ -178,74 +178,74 @@ Every figure names the netlist it comes from and its run. Run 5 is the whole sig
      - at most 4 ns
      - 1.624 ns
      - ss_cold (worst of five)
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - read_access_slow (stretch)
      - at most 3 ns
      - 1.624 ns
      - ss_cold
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - function_typical
      - 0 bit errors
      - 0 (checkerboard, inverse, walking one, end-of-phase sequences)
      - tt
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - function_corners
      - 0 bit errors
      - 0
      - all five
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - read_snm, mean - 3 sigma of 30 samples
      - at least 60 mV
      - 174.5 mV
      - fs_hot (worst of five)
-     - schematic bitcell, run 5
+     - schematic bitcell, run 7
    * - bitline_split, sigma(offset / split) of 20 samples
      - at most 1/6
      - 0.0722 (a split of 13.9 offset sigmas)
      - ff_hot (worst of five)
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - sleep_current
      - at most 1.5 uA
      - 0.892 uA
      - ff_hot
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - sleep_retention
      - 0 bits lost
      - 0
      - ff_hot
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - wake_time
      - at most 20 ns
      - 18.66 ns
      - ss_cold
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - read_energy, 100 MHz
      - at most 2 pJ a read
      - 1.910 pJ
      - tt
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - model_agreement
      - within 15%
      - 2.05% (model 0.983 ns, transistors 1.003 ns)
      - tt
-     - model against extracted slices, model records
+     - model against extracted slices, run 7
    * - model_split (own row)
      - at least 6 offset sigmas
      - 18.6 (18.6 to 23.4)
      - ff_hot (worst of five)
-     - model, sigma from 8 fixed-seed offset runs of the extracted slice, model records
+     - model, sigma from 8 fixed-seed offset runs of the extracted slice, run 7
    * - write_margin (own row), mean - 3 sigma of 20 samples
      - above 0 ps
      - 529 ps
      - sf_cold
-     - extracted slices, run 5
+     - extracted slices, run 7
    * - sense_time (own row, slice alone)
      - at most 1 ns
      - 0.742 ns
      - ss_cold
-     - extracted slice, run 5
+     - extracted slice, run 7
 
-The split bench gives the sense offset a mean of -3.3 to -4.1 mV and a sample sigma of 6.1 to 6.8 mV over its 20 samples at each corner (run 5). The model bench's 8 samples give 5.0 to 5.5 mV, which is within the spread that 8 samples allow, and the model's split in sigmas would be about a fifth lower at the split bench's sigma. Both stay well above 6.
+The split bench gives the sense offset a mean of -3.3 to -4.1 mV and a sample sigma of 6.1 to 6.8 mV over its 20 samples at each corner (run 7). The model bench's 8 samples give 5.0 to 5.5 mV, which is within the spread that 8 samples allow, and the model's split in sigmas would be about a fifth lower at the split bench's sigma. Both stay well above 6.
 
 Corners
 -------
@@ -293,7 +293,7 @@ Corners
 Characteristic curves
 ---------------------
 
-The plots are drawn by ``doc/plots.py`` (``make plots``) from a sign-off folder and the records. Those committed here were drawn from run 5, an access run at ss_cold on commit 0a87301 (the first access deck that saves the word line; its access is the same 1.6235 ns as run 5), and ``make sleep_temperature`` on commit 0a87301.
+The plots are drawn by ``doc/plots.py`` (``make plots``) from a sign-off folder and the records. Those committed here were drawn from run 7 and from ``make sleep_temperature`` on commit 0a87301.
 
 .. image:: read_ss_cold.png
 
@@ -307,7 +307,7 @@ Read butterfly curves of the 30 mismatch samples of the bitcell at fs_hot (schem
 
 .. image:: offset_histogram.png
 
-Sense offset of the extracted slice, 20 fixed-seed samples at each corner, from the split bench (run 5).
+Sense offset of the extracted slice, 20 fixed-seed samples at each corner, from the split bench (run 7).
 
 .. image:: sleep_temperature.png
 
@@ -315,7 +315,7 @@ Sleep current of the whole macro at the ff process and 1.32 V. At -20 C and 27 C
 
 .. image:: wake_ss_cold.png
 
-The wake-up at ss_cold from the wake bench's worst release (run 5).
+The wake-up at ss_cold from the wake bench's worst release (run 7).
 
 Area
 ----
@@ -328,7 +328,7 @@ Area
      - Basis
    * - 8 sense slices, 3.8 by 72.6 um each
      - 2,207 um2
-     - drawn, sense_slice.area_um2 of run 5
+     - drawn, sense_slice.area_um2 of run 7
    * - array, 16 by 16 cells
      - about 680 um2
      - estimate: the slice's column pitch of 1.9 um and a row pitch of 1.4 um

@@ -186,7 +186,7 @@ The march record runs 10,000 accesses, March C- over all 32 words and then rando
 Results
 -------
 
-The model records (``make model_records``) run the model bench at the five corners and then the march and wake records in Icarus at each corner's parameters. The figures of the run on commit caab885 are in the datasheet's Real-number model section. At every corner the march read its 10,000 accesses without an error, and the wake record found no access that went wrong and none that landed before READY. The worst wake-up, 18.61 ns at ss_cold, is a release 2.08 ns before an edge, just too late for that edge: 2.08 + 15 + 1.58 ns. The wake bench on the transistors gave 18.66 ns in run 5.
+The model records (``make model_records``) run the model bench at the five corners and then the march and wake records in Icarus at each corner's parameters. The figures of the run on commit caab885 are in the datasheet's Real-number model section. At every corner the march read its 10,000 accesses without an error, and the wake record found no access that went wrong and none that landed before READY. The worst wake-up, 18.61 ns at ss_cold, is a release 2.08 ns before an edge, just too late for that edge: 2.08 + 15 + 1.58 ns. The wake bench on the transistors gave 18.66 ns in runs 5 and 7.
 
 The march and the wake record take the systematic offset in every slice (offset_seed 0). With ``tests/cases/model_slow.params``, the tt estimates with the split rate lowered to 0.01 mV/ps (2 mV at SAE against a 3.5 mV offset), the self-checking bench reports 2097 failures, since every stored 0 reads as 1.
 

@@ -19,7 +19,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from caybank import access, deck, plans, snm, timing, waves  # noqa: E402
+from caybank import access, deck, plans, sense, snm, timing, waves  # noqa: E402
 from caybank.patterns import BITS  # noqa: E402
 
 SIZE = (8.0, 4.5)
@@ -132,7 +132,7 @@ def source(folder):
     text = str(folder)
     for path, label in LABELS.items():
         if text.startswith(path):
-            text = label + text[len(path):]
+            text = f"{label}, {text[len(path):].lstrip('/')}"
     return f"Drawn by doc/plots.py from {text}."
 
 
@@ -247,8 +247,7 @@ def load_offsets(run):
     folder = Path(run) / "spec" / "split"
     offsets = {corner: [printed(sample / "command.log", "offset_mv") for sample in samples(folder, corner)]
                for corner in CORNERS}
-    split_bench = bench("split")
-    step = 2 * split_bench.RANGE_V / 2 ** split_bench.BISECTIONS * 1e3
+    step = 2 * sense.RANGE_V / 2 ** sense.BISECTIONS * 1e3
     return {"folder": folder, "offsets": offsets, "step": step}
 
 
@@ -456,7 +455,7 @@ def draw_wake(data, out):
 # timing diagrams, idealised
 RAMP_NS = 0.1
 CLEAR = {"facecolor": "white", "edgecolor": "none", "pad": 0.5}
-GIVEN = "Times as given to doc/plots.py, whose defaults are the ss_cold figures of run 5."
+GIVEN = "Times as given to doc/plots.py, whose defaults are the ss_cold figures of runs 5 and 7."
 
 
 def digital(axis, row, changes, start, stop, colour="black"):

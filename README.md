@@ -29,7 +29,7 @@ caybank is a 32-word by 8-bit clocked SRAM macro for the IHP SG13G2 process, bui
 
 The datasheet, `doc/datasheet.rst`, is the macro's reference manual: ports, timing diagrams, the timing and specification tables with the netlist and run of every figure, area, the main curves and a comparison with the kit's own SRAM macro.
 
-Every figure below names the run that made it. Run 5 is the whole sign-off of commit e01ecc9 on a clean clone (`.ci/run` with an empty HOME on eight cores, 2026-12-25). In its macro benches the eight sense slices are the netlist extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads, so these figures are marked extracted. read_snm simulates the bitcell's schematic alone. Run 3 (commit 9ad432e) is the last whole sign-off with schematic slices.
+Every figure below names the run that made it. Run 7, the whole sign-off of commit ba1d766 at the end of the model's work (clean clone, empty HOME, eight cores), gave every transistor figure of run 5 below again to the printed digits, and the model's rows; both signed off with SIGNOFF PASS. Run 5 is the whole sign-off of commit e01ecc9 on a clean clone (`.ci/run` with an empty HOME on eight cores, 2026-12-25). In its macro benches the eight sense slices are the netlist extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads, so these figures are marked extracted. read_snm simulates the bitcell's schematic alone. Run 3 (commit 9ad432e) is the last whole sign-off with schematic slices.
 
 | Row | Limit | Figure | Netlist | Corner | Run |
 |---|---|---|---|---|---|
@@ -49,10 +49,10 @@ Every figure below names the run that made it. Run 5 is the whole sign-off of co
 | wake_access (own row) | 0 wrong reads after a release, 0 writes dropped at the least interval | 0 at each corner | extracted slices | ss_cold, ff_hot, fs_hot | run 5 |
 | sleep_entry (own row) | 0 cells, held DOUT samples or reads wrong at either end of the entry window | 0 at each corner | extracted slices | ss_cold, ff_hot | run 5 |
 | vddp_settled (own row) | collapsed VDDP drifting at most 1 mV/us either way | -0.163 mV/us | extracted slices | ff_hot | run 5 |
-| model_agreement | within 15% | 2.05% (model 0.983 ns, transistors 1.003 ns) | model against extracted slices | tt | model records |
-| model_split (own row) | at least 6 offset sigmas | 18.6 (18.6 to 23.4 at the five corners) | model, sigma from 8 offset runs of the extracted slice | ff_hot | model records |
-| model_function (own row) | 0 failures | 0 | model | tt parameters | signoff sim, commit caab885 |
-| model_reset (own row) | 0 unknown outputs or registers | 0 | model | tt parameters | signoff sim, commit caab885 |
+| model_agreement | within 15% | 2.05% (model 0.983 ns, transistors 1.003 ns) | model against extracted slices | tt | run 7 |
+| model_split (own row) | at least 6 offset sigmas | 18.6 (18.6 to 23.4 at the five corners) | model, sigma from 8 offset runs of the extracted slice | ff_hot | run 7 |
+| model_function (own row) | 0 failures | 0 | model | tt parameters | run 7 |
+| model_reset (own row) | 0 unknown outputs or registers | 0 | model | tt parameters | run 7 |
 
 The drawn slice's own configuration, `signoff/slice.toml`, signed off in run 5 (SIGNOFF PASS): the kit's DRC clean, LVS matched, and its rows on the extracted slice alone.
 
@@ -115,26 +115,30 @@ SLEEP may rise at any time in a cycle whose rising edge registered CE low, and C
 
 ### Simulation cost
 
-Run 5 took 47.7 minutes of wall time on eight cores (`signoff run -j 8`) and 245.2 CPU minutes (user time of `.ci/run` and every process under it, with 1.2 minutes of system time on top). It was not pinned to two cores. The budget is 200 CPU minutes, aiming at 150, so it is missed by 45 CPU minutes (23%); at 245 CPU minutes a 2-core machine would need over two hours of wall time, past the 120-minute limit of CI. Run 3, on the schematic slices and pinned to two cores, took 250 CPU minutes and 128.8 minutes of wall time. The miss stands in `signoff/pending` as sign_off_cost.
+Run 7 took 49.7 minutes of wall time on eight cores (`signoff run -j 8`) and 277.3 CPU minutes (user time of `.ci/run` and every process under it, with 1.3 minutes of system time on top). It was not pinned to two cores. The budget is 200 CPU minutes, aiming at 150, so it is missed by 77 CPU minutes (39%); a 2-core machine would need well over two hours of wall time, past the 120-minute limit of CI. Run 5, before the model, took 245.2 CPU minutes and 47.7 minutes of wall time, and run 3, on the schematic slices and pinned to two cores, 250 CPU minutes and 128.8 minutes of wall time. The miss stands in `signoff/pending` as sign_off_cost.
 
-| Bench | CPU minutes | Runs |
+| Bench | CPU minutes, run 7 | Runs |
 |---|---|---|
-| march | 149.4 | 200 macro cycles a corner; CPU seconds a cycle 8.28 tt, 11.87 ss_cold (one deck rerun at trtol 1), 8.17 ff_hot, 8.43 sf_cold, 7.92 fs_hot |
-| split | 34.3 | 20 mismatch samples at each of 5 corners, a 6-step bisection each |
-| wake | 12.1 | search and timed runs at ss_cold (8.4), phase runs at ff_hot and fs_hot (1.9 and 1.8) |
-| access | 9.3 | 5 corners, timing recipe |
-| faults | 8.8 | access_wide (read_snm) 1.2, wlen_from_clk (read_energy at tt) 7.6 |
-| write | 8.5 | 20 samples at sf_cold |
-| energy | 7.1 | tt |
-| entry | 7.1 | 4 decks at each of ss_cold and ff_hot |
-| sleep | 6.6 | ff_hot |
+| march | 155.9 | 200 macro cycles a corner; CPU seconds a cycle 8.66 tt, 12.52 ss_cold (one deck rerun at trtol 1), 8.55 ff_hot, 8.73 sf_cold, 8.31 fs_hot |
+| split | 35.7 | 20 mismatch samples at each of 5 corners, a 6-step bisection each |
+| faults | 19.9 | sae_from_chain_input (model_split at 5 corners) 11.1, wlen_from_clk (read_energy at tt) 7.5, access_wide (read_snm) 1.3, model_dout_on_write under 0.1 |
+| wake | 12.5 | search and timed runs at ss_cold (8.9), phase runs at ff_hot and fs_hot (1.9 and 1.8) |
+| model | 11.2 | block runs at 5 corners (1.9 each, of which the 8 offset runs take about 1.1), and the macro read at tt (1.7) |
+| access | 9.8 | 5 corners, timing recipe |
+| write | 8.4 | 20 samples at sf_cold |
+| energy | 7.7 | tt |
+| entry | 7.2 | 4 decks at each of ss_cold and ff_hot |
+| sleep | 7.0 | ff_hot |
 | snm | 1.3 | 30 samples at each of 5 corners |
+| model_check, model_reset | under 0.1 | Icarus |
 
-The command benches print their ngspice user time; for the plain decks and the faults the figure is the time from the first to the last file written in their run folders, one run a core. They add up to 244.5 minutes; the drawn slice's own configuration (DRC, LVS, extraction, its bench at three corners, the rule script and its fault) took under a minute of wall time. On the same access deck at tt, run alone, the extracted slices cost 8% more CPU than the schematic ones (117.8 against 109.2 s, 6,198 against 6,179 Newton iterations over the same time points): the extracted slice has 59 devices where the schematic has 46, and about 300 wire capacitors.
+The command benches print their ngspice user time; for the plain decks and the faults the figure is the time from the first to the last file written in their run folders, one run a core. They add up to 276.7 minutes; the drawn slice's own configuration (DRC, LVS, extraction, its bench at three corners, the rule script and its fault) took under a minute of wall time. The same benches cost 3 to 6% more a run than in run 5 (the march 155.9 against 149.4 minutes on the same decks), as more runs shared the machine's memory. On the same access deck at tt, run alone, the extracted slices cost 8% more CPU than the schematic ones (117.8 against 109.2 s, 6,198 against 6,179 Newton iterations over the same time points): the extracted slice has 59 devices where the schematic has 46, and about 300 wire capacitors.
 
-Run 2 cost 574 CPU minutes. What was done since: no more ngspice runs than cores (an iteration cost 24.8 ms with about 20 runs on 8 cores, 16 ms alone); starting every macro deck from initial conditions on the nodes that set the mode instead of an operating point, which fell into gmin stepping for 60 to 100 s a deck; the march's end-of-phase sequences once a corner (200 cycles a corner); the split bench's offset by a 6-step bisection instead of a 51-step staircase, on a read stopped 1.5 ns after the falling edge; a shared register clock with leaner registers and one set of forced slice gates (from 3,168 devices to about 2,750); function decks driving their pins from a pwl through 200 ohm (12% fewer iterations), changing their inputs at the falling edge (5%) and stepping up to 1 ns (3%); and a rerun at trtol 1 only for a deck that stops, in place of a rerun at a relative tolerance of 1e-4. Tried and not kept: the trapezoidal rule from initial conditions (diverged to NaN in a sense window at tt and sf_cold), xmu 0.4 (more iterations), a looser charge tolerance chgtol 1e-13 (half the time points, rejected as a loosened tolerance), a relative tolerance of 2e-3 (read two words wrong without an error), and maxord, itl4, abstol and vntol (no change). The march is 61% of what is left, and ss_cold costs half again as much a cycle as the other corners; the rest of the gap has not been found.
+The model adds 31 CPU minutes: its bench at five corners and the SAE-chain fault, which reruns that bench at every corner of model_split. Run 6 (commit ce6f35e) tried a 20 ps step limit in place of 5 ps for the offset bisection's trials. Run alone it took two thirds of the time, but in the whole run the split bench cost 34.1 CPU minutes against 34.3 in run 5, and 3 of the 100 split samples and 4 of the 40 offset runs of the model bench moved by one bisection step, so it was not kept.
 
-The model row and every part that is not built yet stand in `signoff/pending`, which CI prints.
+Run 2 cost 574 CPU minutes. What was done since: no more ngspice runs than cores (an iteration cost 24.8 ms with about 20 runs on 8 cores, 16 ms alone); starting every macro deck from initial conditions on the nodes that set the mode instead of an operating point, which fell into gmin stepping for 60 to 100 s a deck; the march's end-of-phase sequences once a corner (200 cycles a corner); the split bench's offset by a 6-step bisection instead of a 51-step staircase, on a read stopped 1.5 ns after the falling edge; a shared register clock with leaner registers and one set of forced slice gates (from 3,168 devices to about 2,750); function decks driving their pins from a pwl through 200 ohm (12% fewer iterations), changing their inputs at the falling edge (5%) and stepping up to 1 ns (3%); and a rerun at trtol 1 only for a deck that stops, in place of a rerun at a relative tolerance of 1e-4. Tried and not kept: the trapezoidal rule from initial conditions (diverged to NaN in a sense window at tt and sf_cold), xmu 0.4 (more iterations), a looser charge tolerance chgtol 1e-13 (half the time points, rejected as a loosened tolerance), a relative tolerance of 2e-3 (read two words wrong without an error), and maxord, itl4, abstol and vntol (no change). The march is 56% of what is left in run 7, and ss_cold costs half again as much a cycle as the other corners; the rest of the gap has not been found.
+
+Only the cost stands in `signoff/pending`, which CI prints.
 
 ## Sense slice layout
 
@@ -166,12 +170,12 @@ In `signoff/caybank.toml` the sense slice has its layout with parasitics "c", so
 
 `model/caybank.sv` is the macro as a real-number SystemVerilog model for Icarus Verilog, described in `doc/model.rst`. Its read path is the chain of the circuit: the word line opens t_wordline after the falling edge, the bitline split grows at the split rate until the word line closes or SAE fires, each slice's amplifier decides on that split against its offset and resolves with the latch's time constant, and DOUT follows after the sense-to-DOUT delay of its direction. A split smaller than the offset reads the wrong bit. Sleep follows the circuit too: SLEEP clamps and clears at once and drops whatever of an access has not landed, VDDP collapses and recovers, READY comes t_ready after the release, and the CE clear t_ce later.
 
-The model bench (`benches/model.py`) makes the parameters at each corner from block runs of the transistors with the slices extracted, runs the access bench's read on the model, and at tt runs the same read on the macro. The model records (`make model_records`, commit caab885, 2026-12-25) gave:
+The model bench (`benches/model.py`) makes the parameters at each corner from block runs of the transistors with the slices extracted, runs the access bench's read on the model, and at tt runs the same read on the macro. The model records (`make model_records`, commit caab885, 2026-12-25) gave the figures below, and the model bench in run 7 gave the same parameters, access times and splits:
 
-| Corner | Model access | Transistors, run 5 | Split at SAE | Offset sigma, 8 runs | Split in sigmas | March, 10,000 accesses | Worst wake-up, 200 phases |
+| Corner | Model access | Transistors, runs 5 and 7 | Split at SAE | Offset sigma, 8 runs | Split in sigmas | March, 10,000 accesses | Worst wake-up, 200 phases |
 |---|---|---|---|---|---|---|---|
 | tt | 0.983 ns | 1.003 ns | 116.9 mV | 5.00 mV | 23.4 | 0 errors | 17.36 ns |
-| ss_cold | 1.582 ns | 1.624 ns | 110.5 mV | 5.21 mV | 21.2 | 0 errors | 18.61 ns (18.66 ns, run 5) |
+| ss_cold | 1.582 ns | 1.624 ns | 110.5 mV | 5.21 mV | 21.2 | 0 errors | 18.61 ns (18.66 ns on the transistors) |
 | ff_hot | 0.713 ns | 0.722 ns | 103.2 mV | 5.54 mV | 18.6 | 0 errors | 16.79 ns |
 | sf_cold | 1.260 ns | 1.287 ns | 94.4 mV | 4.97 mV | 19.0 | 0 errors | 17.84 ns |
 | fs_hot | 1.279 ns | 1.300 ns | 112.7 mV | 5.15 mV | 21.9 | 0 errors | 18.05 ns |
