@@ -65,8 +65,8 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - A planted SAE fault two stages short left enough split to flip no row.
      - major
      - The fault takes SAE from the input of its chain and fails the model's split at SAE. The split budget counts the SA node and asks 120 mV in 0.3 ns.
-     - faults check of the sign-off
-     - no, comes with the model
+     - faults check of the sign-off (sae_from_chain_input fails model_split, run 7)
+     - yes
    * - R10
      - Read SNM reserve inside the error of a 30-sample estimate.
      - major
@@ -83,8 +83,8 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - Wake-up binds the slow access, so an access that passes its own row can fail wake_time.
      - minor
      - Budget of t_ready plus access at most 4.5 ns at ss_cold.
-     - datasheet reports ss_cold access and t_ready side by side
-     - no, comes with the datasheet
+     - datasheet reports ss_cold access and t_ready side by side (1.62 and 1.27 ns, t_ce 0.85 ns, run 7)
+     - yes
    * - S1
      - Every march pattern repeated every 8 words, so a decoder that ignores an address bit passed and a 16-word memory could ship.
      - major
@@ -155,8 +155,8 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - The planted sense-enable fault named no row that could fail, since the model takes the same patched control in its block runs.
      - major
      - A row of the project's own on the model's split at sense enable in offset sigmas at every corner, which the fault fails.
-     - faults check
-     - no, comes with the model
+     - faults check (sae_from_chain_input fails model_split at all five corners with 0 to 0.25 sigmas, run 7)
+     - yes
    * - R21
      - The wake equation left out t_ce, the delay from READY to the CE clear's release, and an edge inside t_ce drops a write silently.
      - minor
