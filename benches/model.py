@@ -148,13 +148,7 @@ def offset_samples(folder, includes):
 def wake_run(folder, includes):
     """The periphery of the column runs from a collapsed VDDP: SLEEP falling to READY, and READY to
     the release of the CE register's clear."""
-    cells = {f"xr{row}c{index}": 0 for row in range(column.ROWS) for index in (0, 1)}
-    cells.update({f"xr{column.SELECTED_ROW}c{index}": 1 for index in range(2, column.COLUMNS)})
-    nodes = deck.mode_state("", asleep=True)
-    nodes.update({name: True for name in ("bl0", "bl1", "blb0", "blb1")})
-    nodes.update(deck.latch_state("xslice", "dout", 0))
-    for index in range(1, 8):
-        nodes.update(deck.latch_state(f"xslice{index}", f"dout{index}", 0))
+    _, initial = column.start_state(0, 0, asleep=True)
 
     sleep = deck.Waveform(1)
     sleep.set(WAKE_RELEASE_NS, 0)
@@ -163,9 +157,7 @@ def wake_run(folder, includes):
     lines += ["", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""] + column.circuit()
     for name in column.PINS:
         lines += deck.driver(name, sleep if name == "sleep" else deck.Waveform(0))
-    for cell, value in cells.items():
-        lines.append(f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}}")
-    lines += deck.ic_lines(nodes)
+    lines += initial
     saves = ["v(vdd)", "v(sleep)", "v(vddp)", "v(ready)", "v(xcontrol.clrce)"]
     lines += ["", deck.RECIPES["timing"].options, f".tran 0.05n {WAKE_STOP_NS:.3f}n uic", ""]
     lines += deck.control(saves) + ["wrdata wake.txt " + " ".join(saves), ".endc", ".end"]
@@ -192,8 +184,8 @@ def wake_run(folder, includes):
 def macro_read(folder, includes):
     """The access bench's read on the macro's transistors: the slower of its two timed reads."""
     deck.run(folder, plans.access_deck("caybank model bench, the access bench's read on the macro", includes))
-    reads = [(cycle, word, plans.ACCESS_WORDS[word]) for cycle, word in
-             ((cycle, plans.ACCESS_OPERATIONS[cycle][1]) for cycle in plans.ACCESS_TIMED)]
+    words = [plans.ACCESS_OPERATIONS[cycle][1] for cycle in plans.ACCESS_TIMED]
+    reads = [(cycle, word, plans.ACCESS_WORDS[word]) for cycle, word in zip(plans.ACCESS_TIMED, words)]
     return max(time for time, _ in access.measure(waves.read(folder / "access.txt"), reads))
 
 
@@ -233,7 +225,7 @@ def main(argv=None):
     # the model's read of the access sequence, and at the agreement corner the transistors' own
     try:
         lines, model_access = icarus.run_bench("access", folder / "model.params")
-        figures = dict(icarus.FIGURE.match(line).groups() for line in lines if icarus.FIGURE.match(line))
+        figures = dict(match.groups() for match in map(icarus.FIGURE.match, lines) if match)
         transistor_access = macro_read(folder / "macro", includes) if corner == arguments.macro_corner else None
     except (icarus.IcarusError, deck.SimulationError, waves.WaveError, timing.TimingError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from caybank import column, deck, sense, split, waves  # noqa: E402
 
+
 def read_deck(includes):
     """Read of word 30 storing 0, with every other cell of both columns at 1."""
     return column.column_deck("caybank split at sense enable, full row and two full columns", includes,

@@ -64,27 +64,35 @@ def pins(operations):
     return lines + [""]
 
 
-def column_deck(title, includes, operations, selected, others, saves, output, stop=None, dout=0):
-    """selected is the value stored in the accessed cell, others the value of every other cell of
-    both columns, and dout the level that the slice's output latch starts at. The deck starts from
-    initial conditions (uic), awake, and fails if its start state changes in the lead-in."""
+def start_state(selected, others, asleep=False, dout=0):
+    """The stored value of every cell that a column deck holds, and the .ic lines of those cells, the
+    mode (awake or asleep), the precharged bitlines and the output latches. selected is the value of
+    the accessed cell, others that of every other cell of both columns, and dout the level that the
+    slice's output latch starts at; the other seven hold 0."""
     cells = {f"xr{row}c{column}": selected if (row, column) == (SELECTED_ROW, 0) else others
              for row in range(ROWS) for column in (0, 1)}
     cells.update({f"xr{SELECTED_ROW}c{column}": 1 for column in range(2, COLUMNS)})
-    wordlines = [f"wl{row}" for row in range(ROWS)]
 
-    nodes = deck.mode_state("", asleep=False)
+    nodes = deck.mode_state("", asleep=asleep)
     nodes.update({name: True for name in ("bl0", "bl1", "blb0", "blb1")})
     nodes.update(deck.latch_state("xslice", "dout", dout))
     for index in range(1, 8):
         nodes.update(deck.latch_state(f"xslice{index}", f"dout{index}", 0))
 
+    lines = [f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}}" for cell, value in cells.items()]
+    return cells, lines + deck.ic_lines(nodes)
+
+
+def column_deck(title, includes, operations, selected, others, saves, output, stop=None, dout=0):
+    """A deck of the column circuit running operations from start_state(selected, others, dout=dout).
+    The deck starts from initial conditions (uic), awake, and fails if its start state changes in the
+    lead-in."""
+    cells, initial = start_state(selected, others, dout=dout)
+    wordlines = [f"wl{row}" for row in range(ROWS)]
+
     lines = [title] + [f".include {path}" for path in includes]
     lines += ["", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
-    lines += circuit() + pins(operations)
-    for cell, value in cells.items():
-        lines.append(f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}}")
-    lines += deck.ic_lines(nodes)
+    lines += circuit() + pins(operations) + initial
     if stop is None:
         stop = deck.START_NS + len(operations) * deck.PERIOD_NS
     lines += ["", deck.RECIPES["timing"].options, f".tran 0.05n {stop:.3f}n uic", ""]

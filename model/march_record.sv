@@ -22,16 +22,7 @@ module march_record;
     logic [4:0] edge_addr = '0;
     logic [7:0] edge_din = '0;
 
-    // clock, rising edges at 10k + 3 ns
-    initial begin
-        #3.0;
-        forever begin
-            clk = 1'b1;
-            #(PERIOD_NS / 2);
-            clk = 1'b0;
-            #(PERIOD_NS / 2);
-        end
-    end
+    `include "clock.svh"
 
     // read data just before the next rising edge
     always @(posedge clk) begin

@@ -30,16 +30,7 @@ module wake_record;
     always @(dout)
         last_change_ns = $realtime;
 
-    // clock, rising edges at 10k + 3 ns
-    initial begin
-        #3.0;
-        forever begin
-            clk = 1'b1;
-            #(PERIOD_NS / 2);
-            clk = 1'b0;
-            #(PERIOD_NS / 2);
-        end
-    end
+    `include "clock.svh"
 
     // watched accesses: DOUT just before the next rising edge and its last change after the edge
     logic watch = 1'b0;

@@ -33,16 +33,7 @@ module caybank_tb;
     logic [7:0] edge_din = '0;
     logic in_read = 1'b0;
 
-    // clock, rising edges at 10k + 3 ns
-    initial begin
-        #3.0;
-        forever begin
-            clk = 1'b1;
-            #(PERIOD_NS / 2);
-            clk = 1'b0;
-            #(PERIOD_NS / 2);
-        end
-    end
+    `include "clock.svh"
 
     task automatic fail(input string message);
         failures = failures + 1;
