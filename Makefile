@@ -14,10 +14,13 @@ views:
 
 layout:
 	$(PYTHON) layout/sense_slice.py build/gds/sense_slice.gds
+	$(PYTHON) layout/bitcell.py build/gds/bitcell.gds
+	$(PYTHON) layout/array.py build/gds/array.gds
 
-# the committed plot of the slice, drawn from its GDS
+# the committed plots of the slice and the array's lower left corner, drawn from their GDS
 layout_plot: layout
 	$(PYTHON) layout/plot.py build/gds/sense_slice.gds doc/sense_slice.png
+	$(PYTHON) layout/plot.py build/gds/array.gds doc/array.png -0.6,-0.6,13.64,7.2
 
 tables:
 	$(PYTHON) -m caybank.tables build/tables

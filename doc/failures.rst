@@ -117,3 +117,18 @@ A split rate that overstated the split at SAE
 ---------------------------------------------
 
 The model's split rate was first taken as the bitline split between the word line's 50% points over the time between them: 1.24 mV/ps at tt, so 144 mV at SAE in the model against 117 mV on the transistors. The bitline split peaks as the word line closes and then falls while the amplifier nodes, still connected through the mux and isolation devices, take their share of it before SAE. The rate is now the transistors' split at SAE over the word line's open time (1.01 mV/ps at tt), so it counts that sharing.
+
+Small metal1 pads in the bitcell
+--------------------------------
+
+The first drawn array failed M1.d (0.09 um2 of metal1 at least) on every stacked contact and via: the bitline, VDD and word-line pads were 0.21 by 0.29 um, 0.061 um2. The bitline and VDD pads now run 0.42 um along the cell edge, and the word-line pad 0.46 um up the cell boundary, away from the neighbouring metal1.
+
+Select too close to the pull-up gates
+-------------------------------------
+
+The same run failed pSD.i: the select must reach 0.30 um past a PMOS gate, and it had been drawn 0.18 um past the pull-up's contact pads, 0.255 um past the gate. The select now spans 0.30 um either side of the pull-up strip, and the tie row's substrate ties were narrowed by 0.05 um to keep their own select 0.31 um from it.
+
+Word line crossing half the supply at the start
+-----------------------------------------------
+
+The first array_split run found the word line's 50% point at 0.06 ps and a split of 0 mV. The start from initial conditions lifts the word line to about half the supply through its coupling to the bitlines and supplies for the first few picoseconds. The bench now holds a 1 ns lead-in with the precharge on, checks the selected cell and its neighbour there, and takes the word line's crossing only after 1 ns.

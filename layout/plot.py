@@ -1,4 +1,4 @@
-"""Draws a PNG of the sense slice from its GDS, with the kit's layer colours."""
+"""Draws a PNG of a drawn block from its GDS, with the kit's layer colours."""
 
 import os
 import sys
@@ -13,26 +13,33 @@ LAYERS = "1/0 5/0 6/0 8/0 19/0 10/0 14/0 31/0"
 
 def main():
     gds, png = sys.argv[1], Path(sys.argv[2])
+    window = [float(value) for value in sys.argv[3].split(",")] if len(sys.argv) > 3 else None
 
-    # the slice is tall and narrow, so it is drawn lying down with the bitlines on the left
+    # a tall block such as the slice is drawn lying down with its bitlines on the left
     layout = db.Layout()
     layout.read(gds)
-    slice_cell = layout.top_cell()
+    top = layout.top_cell()
+    bounds = db.DBox(*window) if window else top.dbbox()
     turned = layout.create_cell("turned")
-    turned.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(db.Trans.R90)))
+    if bounds.height() > bounds.width():
+        turned.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R90)))
+        size = (2400, 200)
+    else:
+        turned.insert(db.CellInstArray(top.cell_index(), db.Trans()))
+        size = (2400, round(2400 * bounds.height() / bounds.width()))
     with tempfile.TemporaryDirectory() as folder:
         turned_gds = os.path.join(folder, "turned.gds")
         turned.write(turned_gds)
         view = lay.LayoutView()
         view.load_layout(turned_gds, True)
         view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-        draw(view, png)
+        draw(view, png, size, window)
 
 
-def draw(view, png):
+def draw(view, png, size, window):
     view.max_hier()
 
-    # only the drawing layers of the slice, so pins and labels do not cover the devices
+    # only the drawing layers up to metal2, so pins, labels and straps do not cover the devices
     shown = set(LAYERS.split())
     layer = view.begin_layers()
     while not layer.at_end():
@@ -43,9 +50,12 @@ def draw(view, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_fit()
+    if window:
+        view.zoom_box(db.DBox(*window))
+    else:
+        view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 2400, 200)
+    view.save_image(str(png), *size)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
-"""Types out netlist/array.sp: 16 rows by 16 columns of bitcell, with estimated wire loads."""
+"""Types out netlist/array.sp: 16 rows by 16 columns of bitcell."""
 
 import sys
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-
-# wire estimates for a cell of about 2.6 um (bitline direction) by 1.9 um, 0.15 fF/um
-BITLINE_WIRE_FF = 6.0
-WORDLINE_WIRE_FF = 4.5
 
 
 def netlist() -> str:
@@ -23,13 +19,6 @@ def netlist() -> str:
     for r in range(ROWS):
         for c in range(COLUMNS):
             lines.append(f"xr{r}c{c} wl{r} bl{c} blb{c} vdd vss bitcell")
-    lines.append("")
-    lines.append("* wire loads")
-    for c in range(COLUMNS):
-        lines.append(f"cwbl{c} bl{c} vss {BITLINE_WIRE_FF}f")
-        lines.append(f"cwblb{c} blb{c} vss {BITLINE_WIRE_FF}f")
-    for r in range(ROWS):
-        lines.append(f"cwwl{r} wl{r} vss {WORDLINE_WIRE_FF}f")
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
 
