@@ -39,7 +39,7 @@ rpg pg_src pg 200
 rwlen wlen_src wlen 200
 
 * row 15 holds 0 in every column and every other row holds 1, so the unselected cells leak the
-* reference bitline down
+* reference bitline down; reading 0 on bl is the worse polarity (330 against 347 mV at ss_cold)
 .ic v(xarray.xr0c0.q)={vdd} v(xarray.xr0c0.qb)=0 v(xarray.xr0c1.q)={vdd} v(xarray.xr0c1.qb)=0 v(xarray.xr0c2.q)={vdd} v(xarray.xr0c2.qb)=0 v(xarray.xr0c3.q)={vdd} v(xarray.xr0c3.qb)=0 v(xarray.xr0c4.q)={vdd} v(xarray.xr0c4.qb)=0 v(xarray.xr0c5.q)={vdd} v(xarray.xr0c5.qb)=0 v(xarray.xr0c6.q)={vdd} v(xarray.xr0c6.qb)=0 v(xarray.xr0c7.q)={vdd} v(xarray.xr0c7.qb)=0
 .ic v(xarray.xr0c8.q)={vdd} v(xarray.xr0c8.qb)=0 v(xarray.xr0c9.q)={vdd} v(xarray.xr0c9.qb)=0 v(xarray.xr0c10.q)={vdd} v(xarray.xr0c10.qb)=0 v(xarray.xr0c11.q)={vdd} v(xarray.xr0c11.qb)=0 v(xarray.xr0c12.q)={vdd} v(xarray.xr0c12.qb)=0 v(xarray.xr0c13.q)={vdd} v(xarray.xr0c13.qb)=0 v(xarray.xr0c14.q)={vdd} v(xarray.xr0c14.qb)=0 v(xarray.xr0c15.q)={vdd} v(xarray.xr0c15.qb)=0
 .ic v(xarray.xr1c0.q)={vdd} v(xarray.xr1c0.qb)=0 v(xarray.xr1c1.q)={vdd} v(xarray.xr1c1.qb)=0 v(xarray.xr1c2.q)={vdd} v(xarray.xr1c2.qb)=0 v(xarray.xr1c3.q)={vdd} v(xarray.xr1c3.qb)=0 v(xarray.xr1c4.q)={vdd} v(xarray.xr1c4.qb)=0 v(xarray.xr1c5.q)={vdd} v(xarray.xr1c5.qb)=0 v(xarray.xr1c6.q)={vdd} v(xarray.xr1c6.qb)=0 v(xarray.xr1c7.q)={vdd} v(xarray.xr1c7.qb)=0
