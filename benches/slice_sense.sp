@@ -6,7 +6,7 @@ caybank sense slice, sense enable to DOUT with the register load
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive
+xdrive preb ysel0 ysel1 sae renb force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive
 xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout vdd vdd 0 sense_slice
 xregister register_q register_qn 0 dout vbench vbench 0 sg13g2_dfrbp_1
 cdout dout 0 3f                 $ 20 um of wire to the register
@@ -41,11 +41,13 @@ rblb1 blb1_src blb1 1k
 * control inputs through 200 ohm
 * four reads with precharge ending at 8, 18, 28 and 38 ns: column 0 reads 0, column 1 reads 1,
 * column 1 reads 0 and column 0 reads 1, so DOUT always starts at the complement. Sense enable stays
-* high for 0.9 ns, the control block's pulse at ss_cold, at every corner.
+* high for 0.9 ns, the control block's pulse at ss_cold, at every corner. The read window renb shuts with
+* sense enable and opens again in the next high phase, as the control's does.
 vpreb preb_src 0 pwl(0 0 8n 0 8.1n {vdd} 13n {vdd} 13.1n 0 18n 0 18.1n {vdd} 23n {vdd} 23.1n 0 28n 0 28.1n {vdd} 33n {vdd} 33.1n 0 38n 0 38.1n {vdd})
 vysel0 ysel0_src 0 pwl(0 {vdd} 13n {vdd} 13.1n 0 33n 0 33.1n {vdd})
 vysel1 ysel1_src 0 pwl(0 0 13n 0 13.1n {vdd} 33n {vdd} 33.1n 0)
 vsae sae_src 0 pwl(0 0 8.75n 0 8.85n {vdd} 9.65n {vdd} 9.75n 0 18.75n 0 18.85n {vdd} 19.65n {vdd} 19.75n 0 28.75n 0 28.85n {vdd} 29.65n {vdd} 29.75n 0 38.75n 0 38.85n {vdd} 39.65n {vdd} 39.75n 0)
+vrenb renb_src 0 pwl(0 0 8.75n 0 8.85n {vdd} 13.5n {vdd} 13.6n 0 18.75n 0 18.85n {vdd} 23.5n {vdd} 23.6n 0 28.75n 0 28.85n {vdd} 33.5n {vdd} 33.6n 0 38.75n 0 38.85n {vdd})
 vforce force_src 0 pwl(0 0)
 vwen wen_src 0 pwl(0 0)
 vdin din_src 0 pwl(0 0)
@@ -53,13 +55,14 @@ rpreb preb_src preb 200
 rysel0 ysel0_src ysel0 200
 rysel1 ysel1_src ysel1 200
 rsae sae_src sae 200
+rrenb renb_src renb 200
 rforce force_src force 200
 rwen wen_src wen 200
 rdin din_src din 200
 
 * start precharged, column 0 selected, DOUT at 1
 .ic v(ysel0)={vdd} v(xdrive.forceb)={vdd} v(xdrive.pgn)={vdd} v(ys0)={vdd} v(ysb1)={vdd}
-.ic v(xdrive.len)={vdd} v(xdrive.isn)={vdd} v(xdrive.ix1)={vdd} v(xdrive.ix2)={vdd}
+.ic v(xdrive.len)={vdd} v(xdrive.ipn)={vdd} v(iso)={vdd}
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
 .ic v(xslice.mbl)={vdd} v(xslice.mblb)={vdd} v(xslice.sa)={vdd} v(xslice.sab)={vdd} v(xslice.dinb)={vdd}
 .ic v(xslice.q)={vdd} v(xslice.qb)=0 v(dout)={vdd}

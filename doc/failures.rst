@@ -117,3 +117,23 @@ A split rate that overstated the split at SAE
 ---------------------------------------------
 
 The model's split rate was first taken as the bitline split between the word line's 50% points over the time between them: 1.24 mV/ps at tt, so 144 mV at SAE in the model against 117 mV on the transistors. The bitline split peaks as the word line closes and then falls while the amplifier nodes, still connected through the mux and isolation devices, take their share of it before SAE. The rate is now the transistors' split at SAE over the word line's open time (1.01 mV/ps at tt), so it counts that sharing.
+
+Isolation reopened after each read
+----------------------------------
+
+The isolation devices were cut by sense enable and reopened when sense enable and the output latch's enable fell, 2.33 ns after the falling edge at ss_cold, while the column was still selected and its bitlines waited for the next precharge. The amplifier's low node then pulled the selected bitline down by 0.35 to 0.58 V and sat near mid-rail on its inverter's input. The control now brings out renb, a read window that opens in the high phase of a read and shuts as sense enable rises, and the slice drive opens the isolation only while renb is low, precharge has ended and sense enable is low. The amplifier nodes have precharge and equalise devices of their own on VDDP, so they no longer need the bitlines to recover between reads.
+
+Bitline pulled in regeneration
+------------------------------
+
+With the isolation shut by sense enable alone, the isolation gate rose about 150 ps after sense enable crossed half the supply at ss_cold, and the amplifier's common-mode dip in that time pulled the selected high bitline down by 86 mV after sense enable. The gate cannot rise sooner than about two gate delays after sense enable, while the dip starts within one. The amplifier's tail now has a second device in series, gated by the isolation line, so the amplifier regenerates only once the isolation is cut. The bitline then moves by less than 3 mV after sense enable, and the access at ss_cold is about 0.15 ns longer.
+
+Amplifier nodes behind the bitlines
+-----------------------------------
+
+Once the isolation opened only at the end of precharge, the amplifier nodes held 67% of the bitline split at sense enable on the schematic at ss_cold: the 0.6 um PMOS half of the mux and the 0.8 um isolation device put about 14 kohm between bitline and amplifier node. The mux's PMOS halves and the isolation devices are now 1.2 um, and the amplifier nodes hold 85 to 87% of the split at ss_cold and tt.
+
+Output latch written in the common-mode dip
+-------------------------------------------
+
+The output latch was written by one inverter on each amplifier node, so during regeneration, when both nodes dip, both inverters could pass their trip points together and both latch sides were pulled at once. Each side is now written by a NOR of its own amplifier node and the other node's inverter, so it writes only once one node is low and the other is still above its inverter's trip point.

@@ -5,7 +5,7 @@
 xsleep sleep vddp ready clamp force vdd vss sleep_ctrl
 
 * control and column select
-xcontrol clk ck ckb ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp vss control
+xcontrol clk ck ckb ce we addr0 ready preb wlen sae renb ysel0 ysel1 wen vdd vddp vss control
 
 * register clock, row address and data registers
 xclock clk ck ckb vddp vss register_clock
@@ -30,7 +30,7 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdd vss array
 
 * sense slices and their forced control gates
-xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd vss slice_drive
+xdrive preb ysel0 ysel1 sae renb force pg ys0 ysb0 ys1 ysb1 iso le vdd vss slice_drive
 xslice0 bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd0 dout0 vdd vddp vss sense_slice
 xslice1 bl2 bl3 blb2 blb3 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd1 dout1 vdd vddp vss sense_slice
 xslice2 bl4 bl5 blb4 blb5 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd2 dout2 vdd vddp vss sense_slice
@@ -48,6 +48,7 @@ cwckb ckb vss 12f      $ 80 um of metal2 to 15 registers
 cwpreb preb vss 2f     $ 10 um to the slice drivers
 cwysel0 ysel0 vss 2f   $ 10 um to the slice drivers
 cwysel1 ysel1 vss 2f   $ 10 um to the slice drivers
+cwrenb renb vss 2f     $ 10 um to the slice drivers
 cwwlen wlen vss 5f     $ 30 um up the word-line drivers
 cwclamp clamp vss 5f   $ 30 um up the word-line clamps
 cwforce force vss 3f   $ 20 um from the sleep controller to the slice drivers

@@ -1,4 +1,4 @@
-.subckt control clk regck regckb ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp vss
+.subckt control clk regck regckb ce we addr0 ready preb wlen sae renb ysel0 ysel1 wen vdd vddp vss
 
 * clear release, we first and ce 0.65 ns later at ss_cold, so an edge that sees ce released also sees we
 xrbn readyb ready vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -74,6 +74,17 @@ xsen1 saeb rwl se1 vss sg13_lv_nmos w=1u l=0.13u            $ slow on purpose, F
 xsen2 se1 doneb vss vss sg13_lv_nmos w=1u l=0.13u
 xsap sae saeb vddp vddp sg13_lv_pmos w=5u l=0.13u           $ eight latch tails, four slice drive gates and 5 fF of wire, FO3.6 into 42.5 fF, tplh 103 ps at ss_cold by the inverter table, 5 um where the FO4 rule gives 4.5 um
 xsan sae saeb vss vss sg13_lv_nmos w=2.5u l=0.13u           $ half of xsap, FO3.6, tphl 111 ps at ss_cold by the inverter table
+
+* read window of the isolation devices, open (low) from the high phase that registers a read until
+* sense enable. doneb falls before saeb can rise again, so the window stays shut until the reset clears
+xrsp1 renb ceq vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+xrsp2 renb rd vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+xrsp3 renb doneb vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+xrsp4 renb saeb vddp vddp sg13_lv_pmos w=1.2u l=0.13u       $ shuts the isolation as sense enable rises, 5 fF of wire and slice drive gates
+xrsn1 renb saeb rs1 vss sg13_lv_nmos w=0.45u l=0.13u        $ opens in the high phase, not timed
+xrsn2 rs1 doneb rs2 vss sg13_lv_nmos w=0.45u l=0.13u
+xrsn3 rs2 rd rs3 vss sg13_lv_nmos w=0.45u l=0.13u
+xrsn4 rs3 ceq vss vss sg13_lv_nmos w=0.45u l=0.13u
 
 * reset delay, started by the read replica or the write window
 * done 0.52 ns after sense enable at ss_cold. sense enable stays high 0.89 ns, and the output latch is

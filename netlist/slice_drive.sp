@@ -1,4 +1,4 @@
-.subckt slice_drive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd vss
+.subckt slice_drive preb ysel0 ysel1 sae renb force pg ys0 ysb0 ys1 ysb1 iso le vdd vss
 
 * one set of forced gates on vdd for all eight slices
 * every control from vddp enters a gate that force overrides, so a collapsed periphery leaves
@@ -17,7 +17,7 @@ xpgp pg pgn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2          $ 48 precharge gates
 * column select, even column
 xa0n ysb0 ysel0 ya0 vss sg13_lv_nmos w=1.2u l=0.13u
 xb0n ya0 forceb vss vss sg13_lv_nmos w=1.2u l=0.13u
-xa0p ysb0 ysel0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u         $ 16 pmos mux gates, the inverter and wire, about 27 fF
+xa0p ysb0 ysel0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u         $ 16 pmos mux gates, the inverter and wire, about 45 fF, settles in the high phase
 xb0p ysb0 forceb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xy0n ys0 ysb0 vss vss sg13_lv_nmos w=1u l=0.13u
 xy0p ys0 ysb0 vdd vdd sg13_lv_pmos w=2u l=0.13u             $ 16 nmos mux gates and wire, about 23 fF
@@ -38,13 +38,19 @@ xlbp len forceb vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xlen le len vss vss sg13_lv_nmos w=1.5u l=0.13u             $ 16 latch write gates and wire, about 41 fF
 xlep le len vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 
-* isolation, cut by sense enable and held until the output latch has closed
-xi1 ix1 sae vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xi2 ix2 le ix1 vdd sg13_lv_pmos w=1.2u l=0.13u
-xi3 isn force ix2 vdd sg13_lv_pmos w=1.2u l=0.13u
-xi4 isn sae vss vss sg13_lv_nmos w=1.5u l=0.13u             $ fast cut when sense enable rises
-xi5 isn le vss vss sg13_lv_nmos w=0.4u l=0.13u
-xi6 isn force vss vss sg13_lv_nmos w=0.4u l=0.13u
-xi7 iso isn vss vss sg13_lv_nmos w=0.8u l=0.13u
-xi8 iso isn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2          $ 16 isolation gates and wire, about 24 fF
+* isolation
+* open only in a read, from the end of precharge until sense enable rises. renb from the control shuts it
+* with sense enable and holds it shut until the next high phase
+xw1n ipn preb iw1 vss sg13_lv_nmos w=0.9u l=0.13u
+xw2n iw1 forceb vss vss sg13_lv_nmos w=0.9u l=0.13u
+xw1p ipn preb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xw2p ipn forceb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi1 ix1 sae vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi2 ix2 renb ix1 vdd sg13_lv_pmos w=2u l=0.13u
+xi3 isn ipn ix2 vdd sg13_lv_pmos w=2u l=0.13u
+xi4 isn sae vss vss sg13_lv_nmos w=1u l=0.13u               $ cuts by itself where renb is held open
+xi5 isn renb vss vss sg13_lv_nmos w=2u l=0.13u              $ fast cut, renb rises one gate ahead of sense enable
+xi6 isn ipn vss vss sg13_lv_nmos w=0.6u l=0.13u
+xi7 iso isn vss vss sg13_lv_nmos w=2u l=0.13u              $ opens by the time the word line rises
+xi8 iso isn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2          $ 16 isolation gates, 8 amplifier tails and wire, about 55 fF
 .ends slice_drive
