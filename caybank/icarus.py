@@ -15,7 +15,7 @@ PARAMETERS = (
     "vdd_v",
     "t_wordline_ns",
     "t_wordline_off_ns",
-    "split_rate_mv_per_ps",
+    "amplifier_split_rate_mv_per_ps",
     "t_sense_enable_ns",
     "offset_mv",
     "offset_sigma_mv",

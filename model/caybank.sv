@@ -18,7 +18,7 @@ module caybank (
     real vdd_v;
     real t_wordline_ns;
     real t_wordline_off_ns;
-    real split_rate_mv_per_ps;
+    real amplifier_split_rate_mv_per_ps;
     real t_sense_enable_ns;
     real offset_mv;
     real offset_sigma_mv;
@@ -193,12 +193,12 @@ module caybank (
         start_ns = $realtime;
         stored = $isunknown(word) ? 'x : words[word];
 
-        // bitline split at SAE
+        // amplifier-node split at SAE
         wordline_open_ns = (t_sense_enable_ns < t_wordline_off_ns ? t_sense_enable_ns : t_wordline_off_ns)
                            - t_wordline_ns;
         if (wordline_open_ns < 0.0)
             wordline_open_ns = 0.0;
-        split_mv = split_rate_mv_per_ps * 1000.0 * wordline_open_ns;
+        split_mv = amplifier_split_rate_mv_per_ps * 1000.0 * wordline_open_ns;
 
         // decision and landing of each bit
         wrong = 0;
@@ -281,7 +281,7 @@ module caybank (
         vdd_v = figure("vdd_v");
         t_wordline_ns = figure("t_wordline_ns");
         t_wordline_off_ns = figure("t_wordline_off_ns");
-        split_rate_mv_per_ps = figure("split_rate_mv_per_ps");
+        amplifier_split_rate_mv_per_ps = figure("amplifier_split_rate_mv_per_ps");
         t_sense_enable_ns = figure("t_sense_enable_ns");
         offset_mv = figure("offset_mv");
         offset_sigma_mv = figure("offset_sigma_mv");

@@ -25,7 +25,7 @@ def test_tt_file_gives_every_plusarg():
     params = icarus.read_params(CASES / "model_tt.params")
     arguments = icarus.plusargs(params)
     assert len(arguments) == len(icarus.PARAMETERS)
-    assert f"+t_wordline_ns={params['t_wordline_ns']!r}" in arguments and "+offset_seed=0" in arguments
+    assert f"+t_wordline_ns={params['t_wordline_ns']!r}" in arguments and "+offset_seed=1" in arguments
 
 
 def test_unknown_name(tmp_path):
