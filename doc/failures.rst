@@ -117,3 +117,8 @@ A split rate that overstated the split at SAE
 ---------------------------------------------
 
 The model's split rate was first taken as the bitline split between the word line's 50% points over the time between them: 1.24 mV/ps at tt, so 144 mV at SAE in the model against 117 mV on the transistors. The bitline split peaks as the word line closes and then falls while the amplifier nodes, still connected through the mux and isolation devices, take their share of it before SAE. The rate is now the transistors' split at SAE over the word line's open time (1.01 mV/ps at tt), so it counts that sharing.
+
+A model that compared the bitline split with the amplifier's offset
+-------------------------------------------------------------------
+
+The model took the bitline split at SAE, 116.9 mV at tt, and divided it by a sigma from eight offset runs, 5.0 mV, for 23.4 sigmas. The offset is referred to the amplifier's nodes, which held only 52.1 mV at that SAE, and eight runs read low against 6.56 mV from twenty and 8.72 mV for the input pair by hand. Its sense-to-DOUT delays came from the column run at the column's own split, so the regeneration term was zero there and the agreement with the transistor read was close to a replay. The model now takes the amplifier-node split, the larger of the twenty samples' sigma and the hand estimate, and the sense-to-DOUT delays from the slice alone at a 50 mV split, and the same slice gives 5.97 sigmas.

@@ -23,27 +23,27 @@ Every figure is a plusarg (``+name=value``), read once at time 0. A run that lac
    * - t_wordline_off_ns
      - ns
      - Falling CLK to a read's word line closing (50%).
-   * - split_rate_mv_per_ps
+   * - amplifier_split_rate_mv_per_ps
      - mV/ps
-     - Growth of the bitline split while the word line is open, counting the share that the amplifier nodes take before SAE.
+     - Growth of the split between the amplifier's nodes sa and sab while the word line is open, as they hold it when SAE crosses half the supply.
    * - t_sense_enable_ns
      - ns
      - Falling CLK to SAE at 50%.
    * - offset_mv
      - mV
-     - Systematic sense offset, the v(BL) - v(BLB) at which the amplifier flips.
+     - Systematic sense offset, the settled difference between the amplifier's nodes at which it flips.
    * - offset_sigma_mv
      - mV
      - Sigma of the random sense offset.
    * - split_reference_mv
      - mV
-     - Amplifier input (split minus offset) at which the two sense-to-DOUT delays hold.
+     - Amplifier input (amplifier-node split minus offset) at which the two sense-to-DOUT delays hold.
    * - t_sense_dout_rise_ns
      - ns
-     - SAE (50%) to a rising DOUT within 10% of VDD of its level, at split_reference_mv.
+     - SAE (50%) to a rising DOUT within 10% of VDD of its level, at split_reference_mv, in the slice alone.
    * - t_sense_dout_fall_ns
      - ns
-     - SAE (50%) to a falling DOUT within 10% of VDD of 0, at split_reference_mv.
+     - SAE (50%) to a falling DOUT within 10% of VDD of 0, at split_reference_mv, in the slice alone.
    * - tau_latch_ns
      - ns
      - Regeneration time constant of the sense latch.
@@ -64,7 +64,7 @@ Every figure is a plusarg (``+name=value``), read once at time 0. A run that lac
      - Time constant of VDDP collapsing in sleep (waveform shape only).
    * - offset_seed
      - integer
-     - 0 gives every slice offset_mv. Any other value draws offset_mv + offset_sigma_mv N(0,1) once for each of the 8 slices, from this seed.
+     - 0 gives every slice offset_mv. Any other value draws offset_mv + offset_sigma_mv N(0,1) once for each of the 8 slices, from this seed. The model bench writes 1.
 
 With ``+report`` the model prints one line when each read ends:
 
@@ -77,19 +77,19 @@ access_ns runs from the falling edge to the last DOUT bit that changed (0 if non
 Operation
 ---------
 
-The rising edge registers CE, WE, ADDR and DIN. A read registered with CE high and WE low starts at the falling edge t0. The bitline split grows while the word line is open and is taken at SAE:
+The rising edge registers CE, WE, ADDR and DIN. A read registered with CE high and WE low starts at the falling edge t0. The split between the amplifier's nodes grows while the word line is open and is taken at SAE:
 
 .. math::
 
    s = 1000 \, r \, \max(0, \min(t_{sae}, t_{wl,off}) - t_{wl})
 
-with r the split rate in mV/ps and the times from the falling edge in ns. Slice b sees the input u = +s - o_b for a stored 1 and -s - o_b for a stored 0, where o_b is its offset, and decides 1 when u > 0. A split smaller than the offset therefore reads the wrong bit. The bit reaches DOUT at
+with r the amplifier-node split rate in mV/ps and the times from the falling edge in ns. Slice b sees the input u = +s - o_b for a stored 1 and -s - o_b for a stored 0, where o_b is its offset, and decides 1 when u > 0. A split smaller than the offset therefore reads the wrong bit. The bit reaches DOUT at
 
 .. math::
 
-   t_0 + t_{sae} + t_{sense,dout} + \tau \ln(s_{ref} / |u|)
+   t_0 + t_{wl} + (t_{sae} - t_{wl}) + t_{sense,dout} + \tau \ln(s_{ref} / |u|)
 
-where t_sense,dout is the rising or the falling delay, whichever way the bit goes.
+which is the word line, the split's growth up to the decision, the sense-to-DOUT delay through the amplifier, output latch and driver at the reference input s_ref (the rising or the falling delay, whichever way the bit goes), and the latch's regeneration from s_ref to the model's own input. The regeneration term is negative where |u| exceeds s_ref.
 
 If the regeneration term exceeds t_sense_window_ns the latch has not resolved when the output latch closes, and the bit lands as x at t0 + t_sae + t_sense_dout + t_sense_window, with the slower of the two delays. A stored x reads as x. A bit that lands at the value DOUT already holds leaves DOUT still.
 
@@ -135,20 +135,62 @@ The model bench (``benches/model.py``, bench ``model`` of ``signoff/caybank.toml
      - Parameters
    * - column
      - control, register clock and registers, row decoder, slice drive, one slice with both its columns of 16 cells and the rest of the far row, seven more slices as the control lines' load; reads word 30 storing 0 with the other cells at 1 and DOUT falling, writes 1 and reads it back with DOUT rising
-     - t_wordline_ns, t_wordline_off_ns, split_rate_mv_per_ps, t_sense_enable_ns, t_sense_window_ns, t_sense_dout_rise_ns, t_sense_dout_fall_ns, t_write_ns
+     - t_wordline_ns, t_wordline_off_ns, amplifier_split_rate_mv_per_ps, t_sense_enable_ns, t_sense_window_ns, t_write_ns
    * - slice
      - the slice alone with its drive and register load, the selected bitlines held at a difference through 2 kohm
      - offset_mv by a 6-step bisection, then tau_latch_ns from the time for the amplifier nodes to part by half the supply at 50 and 10 mV above that offset
+   * - delay
+     - the slice alone with its drive, register load and seven more slices on its control lines; a precharge, then the selected bitlines held 50 mV apart through 2 kohm, 0.1 V below the supply, until SAE, which stays high for t_sense_window_ns; a read of 1 with DOUT rising, then of 0 with DOUT falling
+     - t_sense_dout_rise_ns, t_sense_dout_fall_ns, split_reference_mv
    * - offsets
-     - the same slice deck with the kit's MOS mismatch sections, at seeds 1 to 8
-     - offset_sigma_mv, the sample sigma of the eight offsets
+     - the slice deck with the kit's MOS mismatch sections, at seeds 1 to 20
+     - the sample sigma of the 20 offsets
+   * - hand estimate
+     - the slice's netlist as signoff gives it
+     - the input pair's offset sigma by hand
    * - wake
      - the periphery of the column run released from a collapsed VDDP
      - t_ready_ns (SLEEP at 50% to READY at 50%), t_ce_ns (READY to the CE clear falling through 50%)
 
-The split rate is the split at SAE over the word line's open time (50% to 50%, or to SAE if that comes first). The bitline split peaks as the word line closes and then falls while the amplifier nodes take their share before SAE, so a rate taken at the word line's close would overstate the split at SAE by about a fifth. split_reference_mv is the falling read's amplifier input, and the rising delay is moved to it through tau_latch_ns. t_collapse_ns is 50 ns, a shape only.
+The offset is referred to the amplifier's own nodes, since the bisection holds the bitlines until the nodes have settled to the difference. The split that the model compares with it is therefore the split between sa and sab at the instant SAE crosses half the supply, and the split rate is that split in the column run over the word line's open time (50% to 50%, or to SAE if that comes first). The nodes hold only part of the bitline split, and the bench prints both and their ratio (amplifier_share). Where SAE comes before the word line has opened, as in the planted fault below, the open time is 0 and so is the model's split.
 
-The bench then runs the access bench's read on the model (``model/access_tb.sv``: words 30 and 31 hold 0xaa and 0x55, DOUT starts at 0, and the reads of 31 and then 30 are timed) and prints the model's access and its split at SAE in offset sigmas (split_sigmas, the row model_split, at least 6 at every corner). At tt it also runs the access bench's own deck on the macro's transistors and prints the difference of the two access times as access_error_pct (the row model_agreement, at most 15%). A sense enable fired from the input of its delay chain (the planted fault ``tests/faults/sae_from_chain_input.patch``) comes before the word line opens, so the model's split at SAE is 0 and model_split fails.
+The sense-to-DOUT delays come from the delay run, not from the column run, so the model's access is not a replay of a transistor read. The delay run's split is measured between the nodes at SAE like the column's (46.3 and 43.7 mV at tt), and each delay holds at its own amplifier input, the split minus the signed offset. split_reference_mv is the falling read's input, and the rising delay is moved to it through tau_latch_ns. tau_latch_ns is measured between 10 and 50 mV above the offset, so the reference lies inside the range over which the logarithm is fitted. The column run's own sense-to-DOUT delays are printed beside them for comparison (column_sense_dout_fall_ns, column_sense_dout_rise_ns) and are not used.
+
+offset_sigma_mv is the larger of two figures, and the bench prints both and which it took (offset_sigma_from_hand, 1 for the hand estimate). The first is the sample sigma (n - 1) of 20 offsets of the slice, each a run of its own in which the corner header's two MOS library lines name the kit's mismatch sections and ``.option seed=N`` is set, N from 1 to 20. Each sample's bisection starts at the slice's offset_mv and takes 5 trials over 40 mV either side of it, without the split bench's two end trials, which quantises a sample to 2.5 mV. The second is the hand estimate of the input pair, read from the slice's netlist: the NMOS devices with the gate on one amplifier node and a drain or source on the other, their gate areas summed for each side (fingers and copies included), each side drawing its threshold with 3.9 mV um over the square root of its area, so that the pair's difference has
+
+.. math::
+
+   \sigma = 3.9 \sqrt{1/A_{sa} + 1/A_{sab}}
+
+which is 8.72 mV for two 1.6/0.25 um devices. The PMOS loads are left out of it, since both nodes sit near VDDP when SAE fires, so that the loads are off while the input pair decides; they and the current factors are in the samples. Twenty samples can read a quarter low by chance, which is why the hand estimate bounds the sigma from below.
+
+t_collapse_ns is 50 ns, a shape only. The model bench writes offset_seed 1 into model.params, so that the march and wake records and the self-checking bench give each slice its own offset. The access read compared with the transistors uses a copy (access.params) with offset_seed 0, since the transistor read has no mismatch.
+
+The bench then runs the access bench's read on the model (``model/access_tb.sv``: words 30 and 31 hold 0xaa and 0x55, DOUT starts at 0, and the reads of 31 and then 30 are timed) and prints the model's access and its amplifier-node split at SAE in offset sigmas (split_sigmas, the row model_split, at least 6 at every corner). At tt it also runs the access bench's own deck on the macro's transistors and prints the difference of the two access times as access_error_pct (the row model_agreement, at most 15%). A sense enable fired from the input of its delay chain (the planted fault ``tests/faults/sae_from_chain_input.patch``) comes before the word line opens, so the model's split at SAE is 0 and model_split fails (0 at tt, with SAE 7 ps before the word line's 50% point).
+
+At tt on the slice as drawn before its repair (commit 2c9ad8f), the bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - amplifier-node split at SAE, model and column run
+     - 52.06 mV (bitline split 116.87 mV)
+   * - offset sigma, 20 samples
+     - 6.56 mV
+   * - offset sigma, input pair by hand (used)
+     - 8.72 mV
+   * - split_sigmas
+     - 5.97, below the row's 6
+   * - model access, transistor access
+     - 0.968 ns, 1.003 ns
+   * - access_error_pct
+     - 3.46
+   * - CPU time of the bench, of the 20 samples
+     - 242 s, 84 s
+
+The split misses the row because the amplifier nodes hold 45% of the bitline split on this slice. At 75% of the same bitline split, the share that the slice's repair aims at, the nodes would hold 88 mV, 10 sigmas.
 
 Benches
 -------
@@ -188,6 +230,6 @@ Results
 
 The model records (``make model_records``) run the model bench at the five corners and then the march and wake records in Icarus at each corner's parameters. The figures of the run on commit caab885 are in the datasheet's Real-number model section. At every corner the march read its 10,000 accesses without an error, and the wake record found no access that went wrong and none that landed before READY. The worst wake-up, 18.61 ns at ss_cold, is a release 2.08 ns before an edge, just too late for that edge: 2.08 + 15 + 1.58 ns. The wake bench on the transistors gave 18.66 ns in runs 5 and 7.
 
-The march and the wake record take the systematic offset in every slice (offset_seed 0). With ``tests/cases/model_slow.params``, the tt estimates with the split rate lowered to 0.01 mV/ps (2 mV at SAE against a 3.5 mV offset), the self-checking bench reports 2097 failures, since every stored 0 reads as 1.
+These records were made with the bitline split, the systematic offset in every slice and sigma from eight samples, before the model took the amplifier-node split. They have not been run again since. With ``tests/cases/model_slow.params``, the tt estimates with the split rate lowered to 0.01 mV/ps (2 mV at SAE against a 3.5 mV offset), the self-checking bench reports 2097 failures, since every stored 0 reads as 1.
 
 SLEEP rising outside the entry window is modelled (whatever has not landed is dropped) but no bench checks it, because the transistors drop the access at ss_cold and let it land at ff_hot.
