@@ -146,7 +146,7 @@ def delay_run(folder, includes, window_ns, offset_mv, tau_ns):
     constant."""
     deck.run(folder, sense.delay_deck(includes, window_ns))
     try:
-        found = sense.delays(waves.read(folder / "delay.txt"))
+        found = sense.delays({name: waves.read(folder / f"delay_{name}.txt") for name in sense.DELAY_READS})
     except ValueError as error:
         raise ModelBenchError(f"sense-to-DOUT run: {error}") from None
     (rise, rise_split), (fall, fall_split) = found["rise"], found["fall"]

@@ -24,14 +24,14 @@ COMMON_MODE_V = 0.1
 # regeneration runs, at these amplifier inputs above the offset found
 REGENERATION_MV = (50.0, 10.0)
 
-# sense-to-DOUT runs: a read of 1 and then of 0, each after a precharge, with the bitlines held
-# at this difference from the end of precharge to SAE
+# sense-to-DOUT runs: a read of 1 and a read of 0, each from the operating point in precharge, with
+# the bitlines held at this difference from the end of precharge to SAE
 DELAY_SPLIT_MV = 50.0
-DELAY_READS_NS = (0.0, 3.0)
-DELAY_PRECHARGE_NS = 0.3
-DELAY_APPLY_NS = 0.4
-DELAY_SENSE_NS = 0.9
-DELAY_STOP_NS = 6.0
+DELAY_READS = ("rise", "fall")
+DELAY_PRECHARGE_NS = 0.2
+DELAY_APPLY_NS = 0.3
+DELAY_SENSE_NS = 0.8
+DELAY_STOP_NS = 2.8
 
 # the kit's threshold mismatch, mV um over the square root of the gate area
 MISMATCH_MV_UM = {"sg13_lv_nmos": 3.9, "sg13_lv_pmos": 2.2}
@@ -123,69 +123,70 @@ def write_mismatch_header(header, seed, path):
 
 def delay_deck(includes, window_ns, split_v=DELAY_SPLIT_MV / 1000):
     """The slice alone with its drive and register load, and the other seven slices on its control
-    lines as in the macro. It reads 1 (DOUT rising from 0) and then 0 (DOUT falling), each with the
-    selected bitlines held split_v apart from the end of precharge, and SAE high for window_ns.
-    Writes v(vdd), v(sae), v(xslice.sa), v(xslice.sab) and v(dout) to delay.txt."""
+    lines as in the macro. Two runs, each from the operating point in precharge: a read of 1 with DOUT
+    rising from 0, and a read of 0 with DOUT falling from 1, the selected bitlines held split_v apart
+    from the end of precharge and SAE high for window_ns. Each writes v(vdd), v(sae), v(xslice.sa),
+    v(xslice.sab) and v(dout) to delay_rise.txt or delay_fall.txt."""
     lines = ["caybank sense amplifier, sense enable to DOUT at a set split"]
     lines += [f".include {path}" for path in includes]
-    lines += ["", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "",
+    lines += ["", ".param read=1", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "",
               "xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
               "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout vdd vdd 0 sense_slice",
               "xload q qn 0 dout vbench vbench 0 sg13g2_dfrbp_1"]
     lines += [f"xslice{index} vdd vdd vdd vdd pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout{index} vdd vdd 0 sense_slice"
               for index in range(1, 8)]
 
-    # bitlines at the supply in precharge, split_v apart around COMMON_MODE_V below it in a read
-    precharge = deck.Waveform(0)
-    sense = deck.Waveform(0)
-    points = {"bl": [], "blb": []}
-    ends = DELAY_READS_NS[1:] + (DELAY_STOP_NS,)
-    for start, end, sign in zip(DELAY_READS_NS, ends, (1, -1)):
-        precharge.set(start, 0)
-        precharge.set(start + DELAY_PRECHARGE_NS, 1)
-        sense.set(start + DELAY_SENSE_NS, 1)
-        sense.set(start + DELAY_SENSE_NS + window_ns, 0)
-        for name, side in (("bl", sign), ("blb", -sign)):
-            level = f"{{vdd-{COMMON_MODE_V}{'+' if side > 0 else '-'}{split_v / 2}}}"
-            points[name] += [f"{start:.3f}n {{vdd}}", f"{start + DELAY_APPLY_NS:.3f}n {{vdd}}",
-                             f"{start + DELAY_APPLY_NS + 0.1:.3f}n {level}", f"{end - 0.1:.3f}n {level}"]
-    lines += ["", f"vbl bl_src 0 pwl({' '.join(points['bl'])})", f"vblb blb_src 0 pwl({' '.join(points['blb'])})",
+    # read is 1 for the read of 1 and -1 for the read of 0
+    apply, applied = f"{DELAY_APPLY_NS}n", f"{DELAY_APPLY_NS + 0.1:.3f}n"
+    lines += ["", f"vbl bl_src 0 pwl(0 {{vdd}} {apply} {{vdd}} {applied} {{vdd-{COMMON_MODE_V}+read*{split_v / 2}}})",
+              f"vblb blb_src 0 pwl(0 {{vdd}} {apply} {{vdd}} {applied} {{vdd-{COMMON_MODE_V}-read*{split_v / 2}}})",
               "rbl bl_src bl0 2k", "rblb blb_src blb0 2k",
               "cbl bl0 0 21f", "cblb blb0 0 21f", "cbl1 bl1 0 21f", "cblb1 blb1 0 21f", ""]
+    precharge = deck.Waveform(0)
+    precharge.set(DELAY_PRECHARGE_NS, 1)
+    sense = deck.Waveform(0)
+    sense.set(DELAY_SENSE_NS, 1)
+    sense.set(DELAY_SENSE_NS + window_ns, 0)
     lines += deck.driver("preb", precharge) + deck.driver("sae", sense)
     lines += ["vysel0 ysel0 0 {vdd}", "vysel1 ysel1 0 0", "vwen wen 0 0", "vdin din 0 0", "vforce force 0 0", ""]
 
-    nodes = deck.latch_state("xslice", "dout", 0)
+    # the slice's output latch starts at the complement of the bit read
+    lines += [".ic v(xslice.q)={(1-read)/2*vdd} v(xslice.qb)={(1+read)/2*vdd} v(dout)={(1-read)/2*vdd}"]
+    nodes = {}
     for index in range(1, 8):
         nodes.update(deck.latch_state(f"xslice{index}", f"dout{index}", 0))
-    lines += deck.ic_lines(nodes) + ["", deck.RECIPES["timing"].options, f".tran {STEP_PS}p {DELAY_STOP_NS}n", ""]
+    lines += deck.ic_lines(nodes) + ["", deck.RECIPES["timing"].options, ""]
 
     saves = ["v(vdd)", "v(sae)", "v(xslice.sa)", "v(xslice.sab)", "v(dout)"]
-    lines += deck.control(saves) + ["wrdata delay.txt " + " ".join(saves), ".endc", ".end"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves)]
+    for name, read in zip(DELAY_READS, (1, -1)):
+        lines += [f"alterparam read = {read}", "reset", f"tran {STEP_PS}p {DELAY_STOP_NS}n",
+                  f"wrdata delay_{name}.txt " + " ".join(saves), "setplot const"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def delays(table, split_v=DELAY_SPLIT_MV / 1000):
-    """Sense-to-DOUT delays of the two reads of delay_deck from its waves: SAE at half the supply to
-    DOUT within 10% of the supply of its level for good, with the amplifier-node split at that SAE
-    (mV, positive in the direction read). A read whose DOUT never gets there raises ValueError."""
-    time = table["time"] * 1e9
-    vdd = float(table["v(vdd)"][0])
+def delays(tables):
+    """Sense-to-DOUT delays of the two reads of delay_deck from their waves ({"rise": table, "fall":
+    table}): SAE at half the supply to DOUT within 10% of the supply of its level for good, with the
+    amplifier-node split at that SAE (mV, positive in the direction read). A read whose DOUT does
+    not start at the complement or never gets there raises ValueError."""
     found = {}
-    for index, (start, name) in enumerate(zip(DELAY_READS_NS, ("rise", "fall"))):
+    for name in DELAY_READS:
+        table = tables[name]
+        time = table["time"] * 1e9
+        vdd = float(table["v(vdd)"][0])
         sign = 1 if name == "rise" else -1
-        stop = DELAY_READS_NS[index + 1] if index + 1 < len(DELAY_READS_NS) else DELAY_STOP_NS
-        stop = min(stop, float(time[-1]))
-        sense_on = timing.crossing(time, table["v(sae)"], vdd / 2, start, True)
-        if sense_on is None or sense_on > stop:
-            raise ValueError(f"SAE never rose in the read from {start} ns")
+        sense_on = timing.crossing(time, table["v(sae)"], vdd / 2, 0.0, True)
+        if sense_on is None:
+            raise ValueError(f"SAE never rose in the read with DOUT to {name}")
         target = vdd if sign > 0 else 0.0
-        arrival = timing.settle(time, table["v(dout)"], sense_on, stop, target, 0.1 * vdd)
-        if arrival is None:
-            raise ValueError(f"DOUT never settled at {target:.2f} V in the read from {start} ns")
-        before = float(np.interp(start + DELAY_APPLY_NS, time, table["v(dout)"]))
+        before = float(np.interp(sense_on, time, table["v(dout)"]))
         if abs(before - (vdd - target)) > 0.1 * vdd:
-            raise ValueError(f"DOUT was {before:.3f} V before the read from {start} ns, not at the complement")
+            raise ValueError(f"DOUT was {before:.3f} V at SAE in the read with DOUT to {name}, not at the complement")
+        arrival = timing.settle(time, table["v(dout)"], sense_on, float(time[-1]), target, 0.1 * vdd)
+        if arrival is None:
+            raise ValueError(f"DOUT never settled at {target:.2f} V in the read with DOUT to {name}")
         split = sign * float(np.interp(sense_on, time, table["v(xslice.sa)"] - table["v(xslice.sab)"]))
         found[name] = (arrival - sense_on, split * 1e3)
     return found

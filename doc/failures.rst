@@ -122,3 +122,5 @@ A model that compared the bitline split with the amplifier's offset
 -------------------------------------------------------------------
 
 The model took the bitline split at SAE, 116.9 mV at tt, and divided it by a sigma from eight offset runs, 5.0 mV, for 23.4 sigmas. The offset is referred to the amplifier's nodes, which held only 52.1 mV at that SAE, and eight runs read low against 6.56 mV from twenty and 8.72 mV for the input pair by hand. Its sense-to-DOUT delays came from the column run at the column's own split, so the regeneration term was zero there and the agreement with the transistor read was close to a replay. The model now takes the amplifier-node split, the larger of the twenty samples' sigma and the hand estimate, and the sense-to-DOUT delays from the slice alone at a 50 mV split, and the same slice gives 5.97 sigmas.
+
+The first slice-alone run read 1 and then 0 in one transient. At ss_cold the amplifier's low node from the first read had not recovered through the isolation device and the 2 kohm bitline drive by the second SAE, which found the nodes 48 mV the wrong way, and DOUT never fell. Each read is now a run of its own from the operating point.

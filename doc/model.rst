@@ -140,7 +140,7 @@ The model bench (``benches/model.py``, bench ``model`` of ``signoff/caybank.toml
      - the slice alone with its drive and register load, the selected bitlines held at a difference through 2 kohm
      - offset_mv by a 6-step bisection, then tau_latch_ns from the time for the amplifier nodes to part by half the supply at 50 and 10 mV above that offset
    * - delay
-     - the slice alone with its drive, register load and seven more slices on its control lines; a precharge, then the selected bitlines held 50 mV apart through 2 kohm, 0.1 V below the supply, until SAE, which stays high for t_sense_window_ns; a read of 1 with DOUT rising, then of 0 with DOUT falling
+     - the slice alone with its drive, register load and seven more slices on its control lines; two runs from the operating point in precharge, a read of 1 with DOUT rising from 0 and a read of 0 with DOUT falling from 1, each with the selected bitlines held 50 mV apart through 2 kohm, 0.1 V below the supply, from the end of precharge to SAE, which stays high for t_sense_window_ns
      - t_sense_dout_rise_ns, t_sense_dout_fall_ns, split_reference_mv
    * - offsets
      - the slice deck with the kit's MOS mismatch sections, at seeds 1 to 20
@@ -154,7 +154,7 @@ The model bench (``benches/model.py``, bench ``model`` of ``signoff/caybank.toml
 
 The offset is referred to the amplifier's own nodes, since the bisection holds the bitlines until the nodes have settled to the difference. The split that the model compares with it is therefore the split between sa and sab at the instant SAE crosses half the supply, and the split rate is that split in the column run over the word line's open time (50% to 50%, or to SAE if that comes first). The nodes hold only part of the bitline split, and the bench prints both and their ratio (amplifier_share). Where SAE comes before the word line has opened, as in the planted fault below, the open time is 0 and so is the model's split.
 
-The sense-to-DOUT delays come from the delay run, not from the column run, so the model's access is not a replay of a transistor read. The delay run's split is measured between the nodes at SAE like the column's (46.3 and 43.7 mV at tt), and each delay holds at its own amplifier input, the split minus the signed offset. split_reference_mv is the falling read's input, and the rising delay is moved to it through tau_latch_ns. tau_latch_ns is measured between 10 and 50 mV above the offset, so the reference lies inside the range over which the logarithm is fitted. The column run's own sense-to-DOUT delays are printed beside them for comparison (column_sense_dout_fall_ns, column_sense_dout_rise_ns) and are not used.
+The sense-to-DOUT delays come from the delay run, not from the column run, so the model's access is not a replay of a transistor read. The delay run's split is measured between the nodes at SAE like the column's (46.3 and 44.4 mV at tt), and each delay holds at its own amplifier input, the split minus the signed offset. split_reference_mv is the falling read's input, and the rising delay is moved to it through tau_latch_ns. tau_latch_ns is measured between 10 and 50 mV above the offset, so the reference lies inside the range over which the logarithm is fitted. The column run's own sense-to-DOUT delays are printed beside them for comparison (column_sense_dout_fall_ns, column_sense_dout_rise_ns) and are not used.
 
 offset_sigma_mv is the larger of two figures, and the bench prints both and which it took (offset_sigma_from_hand, 1 for the hand estimate). The first is the sample sigma (n - 1) of 20 offsets of the slice, each a run of its own in which the corner header's two MOS library lines name the kit's mismatch sections and ``.option seed=N`` is set, N from 1 to 20. Each sample's bisection starts at the slice's offset_mv and takes 5 trials over 40 mV either side of it, without the split bench's two end trials, which quantises a sample to 2.5 mV. The second is the hand estimate of the input pair, read from the slice's netlist: the NMOS devices with the gate on one amplifier node and a drain or source on the other, their gate areas summed for each side (fingers and copies included), each side drawing its threshold with 3.9 mV um over the square root of its area, so that the pair's difference has
 
@@ -166,29 +166,40 @@ which is 8.72 mV for two 1.6/0.25 um devices. The PMOS loads are left out of it,
 
 t_collapse_ns is 50 ns, a shape only. The model bench writes offset_seed 1 into model.params, so that the march and wake records and the self-checking bench give each slice its own offset. The access read compared with the transistors uses a copy (access.params) with offset_seed 0, since the transistor read has no mismatch.
 
-The bench then runs the access bench's read on the model (``model/access_tb.sv``: words 30 and 31 hold 0xaa and 0x55, DOUT starts at 0, and the reads of 31 and then 30 are timed) and prints the model's access and its amplifier-node split at SAE in offset sigmas (split_sigmas, the row model_split, at least 6 at every corner). At tt it also runs the access bench's own deck on the macro's transistors and prints the difference of the two access times as access_error_pct (the row model_agreement, at most 15%). A sense enable fired from the input of its delay chain (the planted fault ``tests/faults/sae_from_chain_input.patch``) comes before the word line opens, so the model's split at SAE is 0 and model_split fails (0 at tt, with SAE 7 ps before the word line's 50% point).
+The bench then runs the access bench's read on the model (``model/access_tb.sv``: words 30 and 31 hold 0xaa and 0x55, DOUT starts at 0, and the reads of 31 and then 30 are timed) and prints the model's access and its amplifier-node split at SAE in offset sigmas (split_sigmas, the row model_split, at least 6 at every corner). At tt it also runs the access bench's own deck on the macro's transistors and prints the difference of the two access times as access_error_pct (the row model_agreement, at most 15%). A sense enable fired from the input of its delay chain (the planted fault ``tests/faults/sae_from_chain_input.patch``) comes before the word line opens, so the model's split at SAE is 0 and model_split fails (0 at tt, with SAE 7 ps before the word line's 50% point, on commit 2c9ad8f).
 
-At tt on the slice as drawn before its repair (commit 2c9ad8f), the bench gave:
+At tt and ss_cold, on the slice as drawn before its repair, the bench gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss_cold
    * - amplifier-node split at SAE, model and column run
-     - 52.06 mV (bitline split 116.87 mV)
+     - 52.06 mV
+     - 55.64 mV
+   * - bitline split at SAE, column run
+     - 116.87 mV
+     - 110.48 mV
    * - offset sigma, 20 samples
      - 6.56 mV
+     - 6.12 mV
    * - offset sigma, input pair by hand (used)
+     - 8.72 mV
      - 8.72 mV
    * - split_sigmas
      - 5.97, below the row's 6
-   * - model access, transistor access
-     - 0.968 ns, 1.003 ns
-   * - access_error_pct
-     - 3.46
+     - 6.38
+   * - model access
+     - 0.981 ns
+     - 1.591 ns
+   * - transistor access, access_error_pct
+     - 1.003 ns, 2.23%
+     - not run
    * - CPU time of the bench, of the 20 samples
-     - 242 s, 84 s
+     - 263 s, 84 s
+     - 152 s, 85 s
 
 The split misses the row because the amplifier nodes hold 45% of the bitline split on this slice. At 75% of the same bitline split, the share that the slice's repair aims at, the nodes would hold 88 mV, 10 sigmas.
 

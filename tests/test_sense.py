@@ -81,30 +81,25 @@ def test_offset_sigma_takes_the_larger_in_either_order():
         sense.offset_sigma([1.0], 8.72)
 
 
-def delay_table(rise_ns=0.4, fall_ns=0.5, split_v=0.045, vdd=1.2):
-    """Waves of the two reads of the delay deck: SAE crosses half the supply 0.05 ns after its
-    ramp starts, DOUT ramps through its 10% band and settles at its level."""
-    time = np.linspace(0.0, sense.DELAY_STOP_NS, 6001)
-    sae = np.zeros_like(time)
-    dout = np.zeros_like(time)
-    for start, sign in zip(sense.DELAY_READS_NS, (1, -1)):
-        on = start + sense.DELAY_SENSE_NS
-        sae += vdd * np.clip((time - on) / 0.1, 0, 1) * (time < start + 2.5)
-    first, second = sense.DELAY_READS_NS
-    sense1 = first + sense.DELAY_SENSE_NS + 0.05
-    sense2 = second + sense.DELAY_SENSE_NS + 0.05
-    # DOUT reaches 90% of the supply rising_ns after SAE and falls to 10% fall_ns after the second SAE
-    dout = vdd * np.clip((time - (sense1 + rise_ns - 0.09)) / 0.1, 0, 1)
-    dout -= vdd * np.clip((time - (sense2 + fall_ns - 0.09)) / 0.1, 0, 1)
-    sa = np.full_like(time, vdd - 0.1 + split_v / 2)
-    sab = np.full_like(time, vdd - 0.1 - split_v / 2)
-    sa[time > second], sab[time > second] = sab[time > second], sa[time > second]
-    return {"time": time * 1e-9, "v(vdd)": np.full_like(time, vdd), "v(sae)": sae, "v(xslice.sa)": sa,
-            "v(xslice.sab)": sab, "v(dout)": dout}
+def delay_read(sign, delay_ns, split_v=0.045, vdd=1.2):
+    """Waves of one read of the delay deck: SAE crosses half the supply 0.05 ns after its ramp
+    starts, and DOUT leaves the complement and reaches the 10% band around its level delay_ns later."""
+    time = np.linspace(0.0, sense.DELAY_STOP_NS, 2801)
+    sense_on = sense.DELAY_SENSE_NS + 0.05
+    sae = vdd * np.clip((time - sense.DELAY_SENSE_NS) / 0.1, 0, 1)
+    ramp = np.clip((time - (sense_on + delay_ns - 0.09)) / 0.1, 0, 1)
+    dout = vdd * ramp if sign > 0 else vdd * (1 - ramp)
+    return {"time": time * 1e-9, "v(vdd)": np.full_like(time, vdd), "v(sae)": sae,
+            "v(xslice.sa)": np.full_like(time, vdd - 0.1 + sign * split_v / 2),
+            "v(xslice.sab)": np.full_like(time, vdd - 0.1 - sign * split_v / 2), "v(dout)": dout}
+
+
+def delay_tables(rise_ns=0.4, fall_ns=0.5):
+    return {"rise": delay_read(1, rise_ns), "fall": delay_read(-1, fall_ns)}
 
 
 def test_delays_of_a_known_read_pair():
-    found = sense.delays(delay_table())
+    found = sense.delays(delay_tables())
     assert found["rise"][0] == pytest.approx(0.4, abs=2e-3)
     assert found["fall"][0] == pytest.approx(0.5, abs=2e-3)
     assert found["rise"][1] == pytest.approx(45.0, abs=0.1)
@@ -112,17 +107,24 @@ def test_delays_of_a_known_read_pair():
 
 
 def test_delays_refuse_a_dout_that_never_moves():
-    table = delay_table()
-    table["v(dout)"] = np.zeros_like(table["time"])
-    with pytest.raises(ValueError, match="DOUT"):
-        sense.delays(table)
+    tables = delay_tables()
+    tables["rise"]["v(dout)"] = np.zeros_like(tables["rise"]["time"])
+    with pytest.raises(ValueError, match="never settled"):
+        sense.delays(tables)
+
+
+def test_delays_refuse_a_dout_that_starts_at_its_level():
+    tables = delay_tables()
+    tables["fall"]["v(dout)"] = np.zeros_like(tables["fall"]["time"])
+    with pytest.raises(ValueError, match="not at the complement"):
+        sense.delays(tables)
 
 
 def test_delays_refuse_a_read_without_sae():
-    table = delay_table()
-    table["v(sae)"] = np.zeros_like(table["time"])
+    tables = delay_tables()
+    tables["fall"]["v(sae)"] = np.zeros_like(tables["fall"]["time"])
     with pytest.raises(ValueError, match="SAE never rose"):
-        sense.delays(table)
+        sense.delays(tables)
 
 
 def test_offset_deck_centred_without_end_trials():
@@ -135,6 +137,7 @@ def test_offset_deck_centred_without_end_trials():
 
 def test_delay_deck_reads_one_then_zero():
     text = sense.delay_deck(["header"], 0.6)
-    assert "vbl bl_src 0 pwl(0.000n {vdd} 0.400n {vdd} 0.500n {vdd-0.1+0.025}" in text
-    assert "3.500n {vdd-0.1-0.025}" in text.split("vbl ")[1].split("\n")[0]
-    assert "wrdata delay.txt" in text and ".ic v(xslice.q)=0" in text
+    assert "vbl bl_src 0 pwl(0 {vdd} 0.3n {vdd} 0.400n {vdd-0.1+read*0.025})" in text
+    assert text.index("alterparam read = 1") < text.index("wrdata delay_rise.txt") < text.index("alterparam read = -1")
+    assert text.index("alterparam read = -1") < text.index("wrdata delay_fall.txt")
+    assert ".ic v(xslice.q)={(1-read)/2*vdd} v(xslice.qb)={(1+read)/2*vdd} v(dout)={(1-read)/2*vdd}" in text
