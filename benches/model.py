@@ -45,8 +45,10 @@ def column_run(folder, includes):
     """Decoder, control and a full row and column pair: word-line, sense-enable and write timing, and
     the split rate at the amplifier's nodes. The column's own sense-to-DOUT delays are kept for
     comparison only."""
+    cell = f"{column.ARRAY}.xr{column.SELECTED_ROW}c0"
+    stored, stored_bar = f"v({deck.storage(cell, 'q')})", f"v({deck.storage(cell, 'qb')})"
     saves = ["v(vdd)", "v(clk)", "v(wl15)", "v(sae)", "v(bl0)", "v(blb0)", "v(xslice.sa)", "v(xslice.sab)",
-             "v(dout)", "v(xr15c0.q)", "v(xr15c0.qb)"]
+             "v(dout)", stored, stored_bar]
     stop = deck.fall_time(2) + 3.0
     text = column.column_deck("caybank model block run, reads and a write of the far row", includes,
                               COLUMN_OPERATIONS, 0, 1, saves, "column.txt", stop=stop, dout=1)
@@ -97,7 +99,7 @@ def column_run(folder, includes):
         rate = closed / ((wordline_off - wordline_on) * 1e3)
 
     write_fall = edge("v(clk)", half, deck.fall_time(1) - 1.0, False)
-    flipped = timing.crossing(time, table["v(xr15c0.q)"] - table["v(xr15c0.qb)"], 0.0, write_fall, True)
+    flipped = timing.crossing(time, table[stored] - table[stored_bar], 0.0, write_fall, True)
     if flipped is None:
         raise ModelBenchError("the write never flipped the cell")
 
@@ -223,7 +225,7 @@ def macro_read(folder, includes):
     deck.run(folder, plans.access_deck("caybank model bench, the access bench's read on the macro", includes))
     words = [plans.ACCESS_OPERATIONS[cycle][1] for cycle in plans.ACCESS_TIMED]
     reads = [(cycle, word, plans.ACCESS_WORDS[word]) for cycle, word in zip(plans.ACCESS_TIMED, words)]
-    return max(time for time, _ in access.measure(waves.read(folder / "access.txt"), reads))
+    return max(result[0] for result in access.measure(waves.read(folder / "access.txt"), reads))
 
 
 def write_parameters(path, corner, parameters, offset_seed):

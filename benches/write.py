@@ -13,12 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from caybank import column, deck, waves, write  # noqa: E402
 
-CELL = f"xr{column.SELECTED_ROW}c0"
+CELL = f"{column.ARRAY}.xr{column.SELECTED_ROW}c0"
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    saves = ["v(vdd)", f"v(wl{column.SELECTED_ROW})", f"v({CELL}.q)", f"v({CELL}.qb)"]
+    saves = ["v(vdd)", f"v(wl{column.SELECTED_ROW})", f"v({deck.storage(CELL, 'q')})", f"v({deck.storage(CELL, 'qb')})"]
     text = column.column_deck("caybank write margin, 1 then 0 into one cell", deck.command_includes(),
                               [("write", 1), ("write", 0)], 0, 1, saves, "write.txt")
     try:

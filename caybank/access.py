@@ -1,4 +1,5 @@
-"""Read access and bitline split at SAE from an access run."""
+"""Read access, bitline split at SAE, bitline hold after SAE and the word line against the replica,
+from an access run."""
 
 import argparse
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from caybank import deck, timing, waves
-from caybank.patterns import BITS
+from caybank.patterns import BITS, COLUMNS
 
 
 def read_spec(text):
@@ -19,7 +20,31 @@ def read_spec(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not CYCLE:WORD=BYTE") from None
 
 
+def bitline_drop(time, sense_at, precharge_at, bitline, bitline_bar):
+    """How far the lower of the two bitlines at sense enable falls further before the next precharge."""
+    low = bitline if np.interp(sense_at, time, bitline) < np.interp(sense_at, time, bitline_bar) else bitline_bar
+    window = (time >= sense_at) & (time <= precharge_at)
+    if not window.any():
+        raise timing.TimingError(f"no sample between sense enable at {sense_at} and the precharge at {precharge_at}")
+    start = float(np.interp(sense_at, time, low))
+    return start - min(start, float(np.min(low[window])))
+
+
+def wordline_lag(time, wordline, replica, vdd, fall):
+    """Far end of the read word line against the replica word line at half the supply, rise and fall."""
+    times = []
+    for line in (wordline, replica):
+        rise = timing.crossing(time, line, vdd / 2, fall, rising=True)
+        drop = None if rise is None else timing.crossing(time, line, vdd / 2, rise, rising=False)
+        if drop is None:
+            raise timing.TimingError("a word line never rose and fell after the falling edge")
+        times.append((rise, drop))
+    (line_rise, line_fall), (replica_rise, replica_fall) = times
+    return line_rise - replica_rise, line_fall - replica_fall
+
+
 def measure(table, reads):
+    """(access, split, bitline drop, word-line lag at rise, at fall) of each timed read, in ns and V."""
     time = table["time"] * 1e9
     vdd = float(np.median(table["v(vdd)"]))
     clock = table["v(clk)"]
@@ -31,14 +56,25 @@ def measure(table, reads):
         fall = deck.fall_time(cycle)
         access = timing.access(time, clock, outputs, bits, fall - 1.0, vdd, deck.PERIOD_NS)
 
+        sae = timing.crossing(time, table["v(xmacro.sae)"], vdd / 2, fall, rising=True)
+        if sae is None or sae > fall + deck.PERIOD_NS / 2:
+            raise timing.TimingError(f"no sense enable in the read of cycle {cycle}")
+
         # split of the far slice's selected column when sae crosses half the supply
         column = 14 + (word & 1)
-        sae = timing.crossing(time, table["v(xmacro.sae)"], vdd / 2, fall, rising=True)
-        split = None
-        if sae is not None and sae < fall + deck.PERIOD_NS / 2:
-            difference = table[f"v(xmacro.bl{column})"] - table[f"v(xmacro.blb{column})"]
-            split = abs(float(np.interp(sae, time, difference)))
-        results.append((access, split))
+        difference = table[f"v(xmacro.bl{column})"] - table[f"v(xmacro.blb{column})"]
+        split = abs(float(np.interp(sae, time, difference)))
+
+        # every slice's selected column, from sae to the next precharge
+        precharge = timing.crossing(time, clock, vdd / 2, sae, rising=True)
+        if precharge is None:
+            raise timing.TimingError(f"no rising edge after the read of cycle {cycle}")
+        drop = max(bitline_drop(time, sae, precharge, table[f"v(xmacro.bl{selected})"], table[f"v(xmacro.blb{selected})"])
+                   for selected in range(word & 1, COLUMNS, 2))
+
+        rise_lag, fall_lag = wordline_lag(time, table[f"v(xmacro.wl{word // 2})"], table["v(xmacro.xcontrol.rwl)"],
+                                          vdd, fall)
+        results.append((access, split, drop, rise_lag, fall_lag))
     return results
 
 
@@ -55,10 +91,11 @@ def main(argv=None):
         print(f"access: {error}", file=sys.stderr)
         return 1
 
-    print(f"t_access_ns = {max(access for access, _ in results):.4f}")
-    splits = [split for _, split in results if split is not None]
-    if splits:
-        print(f"split_at_sae_mv = {min(splits) * 1e3:.2f}")
+    print(f"t_access_ns = {max(result[0] for result in results):.4f}")
+    print(f"split_at_sae_mv = {min(result[1] for result in results) * 1e3:.2f}")
+    print(f"bitline_hold_mv = {max(result[2] for result in results) * 1e3:.2f}")
+    print(f"wordline_lag_rise_ps = {max((result[3] for result in results), key=abs) * 1e3:.1f}")
+    print(f"wordline_lag_fall_ps = {max((result[4] for result in results), key=abs) * 1e3:.1f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Decks of one slice on a full row and its two full columns, driven by the real control, registers,
+"""Decks of one slice on its two columns of the drawn array, driven by the real control, registers,
 predecoders and word-line driver: the split and write benches."""
 
 from caybank import deck
@@ -6,35 +6,29 @@ from caybank import deck
 ROWS = 16
 COLUMNS = 16
 SELECTED_ROW = 15
-BITLINE_WIRE_FF = 6.0
-WORDLINE_WIRE_FF = 4.5
+ARRAY = "xarray"
 PINS = ("clk", "ce", "we", "addr0", "addr1", "addr2", "addr3", "addr4", "din", "sleep")
 
 
+# the latch enable's net is not called le, which ngspice's expressions read as an operator
 def circuit():
     lines = ["xsleep sleep vddp ready clamp force vdd 0 sleep_ctrl",
-             "xcontrol clk ck ckb ce we addr0 ready preb wlen sae ysel0 ysel1 wen vdd vddp 0 control",
+             "xcontrol clk ck ckb ce we addr0 ready preb wlen sae renb ysel0 ysel1 wen vdd vddp 0 control",
              "xclock clk ck ckb vddp 0 register_clock"]
     lines += [f"xra{bit} addr{bit} ck ckb ra{bit} vddp 0 dff" for bit in range(1, 5)]
     lines += ["xrd din ck ckb rd vddp 0 dff",
               "xrow ra1 ra2 ra3 ra4 wlen clamp " + " ".join(f"wl{row}" for row in range(ROWS)) + " vdd vddp 0 row_decoder",
-              "xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
-              "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen rd dout vdd vddp 0 sense_slice",
+              "xdrive preb ysel0 ysel1 sae renb force pg ys0 ysb0 ys1 ysb1 iso latch_enable vdd 0 slice_drive",
+              "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso latch_enable sae wen rd dout vdd vddp 0 sense_slice",
               "xload q qn clk dout vbench vbench 0 sg13g2_dfrbp_1", ""]
     lines.append("* the other seven slices load the control lines as in the macro, their bitlines held at the supply")
-    lines += [f"xslice{index} vdd vdd vdd vdd pg ys0 ysb0 ys1 ysb1 iso le sae wen rd dout{index} vdd vddp 0 sense_slice"
+    lines += [f"xslice{index} vdd vdd vdd vdd pg ys0 ysb0 ys1 ysb1 iso latch_enable sae wen rd dout{index} vdd vddp 0 sense_slice"
               for index in range(1, 8)]
     lines.append("")
-    lines.append("* both columns of the slice, every row")
-    for row in range(ROWS):
-        for column in (0, 1):
-            lines.append(f"xr{row}c{column} wl{row} bl{column} blb{column} vdd 0 bitcell")
-    lines.append("* the rest of the selected row, its bitlines held at the supply")
-    for column in range(2, COLUMNS):
-        lines.append(f"xr{SELECTED_ROW}c{column} wl{SELECTED_ROW} vdd vdd vdd 0 bitcell")
-    lines += [f"cwbl{column} bl{column} 0 {BITLINE_WIRE_FF}f" for column in (0, 1)]
-    lines += [f"cwblb{column} blb{column} 0 {BITLINE_WIRE_FF}f" for column in (0, 1)]
-    lines += [f"cwwl{row} wl{row} 0 {WORDLINE_WIRE_FF}f" for row in range(ROWS)]
+    lines.append("* the whole array, the bitlines of the other columns held at the supply")
+    held = ["vdd"] * (COLUMNS - 2)
+    lines.append(f"{ARRAY} " + " ".join([f"wl{row}" for row in range(ROWS)] + ["bl0", "bl1"] + held + ["blb0", "blb1"] + held)
+                 + " vdd 0 array")
     lines.append("* the control lines' wire loads of the macro")
     lines += macro_wire_loads()
     return lines + [""]
@@ -67,11 +61,10 @@ def pins(operations):
 def start_state(selected, others, asleep=False, dout=0):
     """The stored value of every cell that a column deck holds, and the .ic lines of those cells, the
     mode (awake or asleep), the precharged bitlines and the output latches. selected is the value of
-    the accessed cell, others that of every other cell of both columns, and dout the level that the
-    slice's output latch starts at; the other seven hold 0."""
-    cells = {f"xr{row}c{column}": selected if (row, column) == (SELECTED_ROW, 0) else others
-             for row in range(ROWS) for column in (0, 1)}
-    cells.update({f"xr{SELECTED_ROW}c{column}": 1 for column in range(2, COLUMNS)})
+    the accessed cell, others that of every other cell of both columns (the other columns hold 1), and
+    dout the level that the slice's output latch starts at; the other seven hold 0."""
+    cells = {f"{ARRAY}.xr{row}c{column}": selected if (row, column) == (SELECTED_ROW, 0) else others if column < 2 else 1
+             for row in range(ROWS) for column in range(COLUMNS)}
 
     nodes = deck.mode_state("", asleep=asleep)
     nodes.update({name: True for name in ("bl0", "bl1", "blb0", "blb1")})
@@ -79,7 +72,8 @@ def start_state(selected, others, asleep=False, dout=0):
     for index in range(1, 8):
         nodes.update(deck.latch_state(f"xslice{index}", f"dout{index}", 0))
 
-    lines = [f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}}" for cell, value in cells.items()]
+    lines = [f".ic v({deck.storage(cell, 'q')})={{{value}*vdd}} v({deck.storage(cell, 'qb')})={{{1 - value}*vdd}}"
+             for cell, value in cells.items()]
     return cells, lines + deck.ic_lines(nodes)
 
 

@@ -5,6 +5,7 @@ A sequence is a list of steps, one a clock cycle, except ("gap", ns) which holds
 presented at the pins while the macro must ignore it.
 """
 
+import functools
 import os
 import re
 import subprocess
@@ -22,9 +23,10 @@ SETUP_NS = 5.0
 # the first rising edge, after a lead-in that lets the start from initial conditions settle
 START_NS = 3.0
 
-# blocks above the listed cells, which a command bench includes from the project itself
+# blocks above the listed cells, which a command bench includes from the project itself; the array is
+# a listed cell, drawn, and comes with the netlist that signoff gives
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = [str(ROOT / "netlist" / name) for name in ("array.sp", "row_decoder.sp", "control.sp", "caybank.sp")]
+PARENTS = [str(ROOT / "netlist" / name) for name in ("row_decoder.sp", "control.sp", "caybank.sp")]
 
 
 def command_includes():
@@ -35,6 +37,30 @@ def command_includes():
     if not cells.is_file():
         raise FileNotFoundError(f"no standard-cell netlist at {cells}")
     return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], str(cells)] + PARENTS
+
+
+@functools.lru_cache(maxsize=None)
+def flat_array(netlist):
+    """Whether the array in the netlist that signoff gives is the extracted one, whose nets are flat
+    (xr0c0/q becomes xr0c0_q), rather than the schematic of bitcell instances. Without a netlist (a
+    plain deck, written before signoff gives one) it is the extracted array that the sign-off runs."""
+    if not netlist:
+        return True
+    inside = None
+    for line in Path(netlist).read_text().lower().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "array"]:
+            inside = False
+        elif inside is not None and fields[:1] == [".ends"]:
+            return not inside
+        elif inside is not None and fields[:1] == ["xr0c0"]:
+            inside = True
+    raise SimulationError(f"{netlist} holds no whole subcircuit array")
+
+
+def storage(cell, side):
+    """The node of one side (q or qb) of a bitcell instance, in the array as the netlist has it."""
+    return f"{cell}_{side}" if flat_array(os.environ.get("SIGNOFF_NETLIST")) else f"{cell}.{side}"
 
 
 PINS = ["clk", "ce", "we"] + [f"addr{i}" for i in range(5)] + [f"din{i}" for i in range(BITS)] + ["sleep"]
@@ -156,7 +182,7 @@ def preload(words, prefix="xmacro.xarray"):
         for column in range(COLUMNS):
             value = cells[row][column]
             node = f"{prefix}.xr{row}c{column}"
-            lines.append(f".ic v({node}.q)={{{value}*vdd}} v({node}.qb)={{{1 - value}*vdd}}")
+            lines.append(f".ic v({storage(node, 'q')})={{{value}*vdd}} v({storage(node, 'qb')})={{{1 - value}*vdd}}")
     return lines
 
 
@@ -212,7 +238,7 @@ def mode_state(prefix="xmacro.", asleep=False):
 AWAKE_CONTROL = {
     "xcontrol.readyb": False, "xcontrol.r1": True, "xcontrol.r2": False, "xcontrol.r3": True,
     "xcontrol.clrce": False, "xcontrol.ckb": True, "preb": True, "xcontrol.wlenb": True, "wlen": False,
-    "xcontrol.done": False, "xcontrol.doneb": True, "xcontrol.saeb": True, "sae": False,
+    "xcontrol.done": False, "xcontrol.doneb": True, "xcontrol.saeb": True, "sae": False, "renb": True,
     "xcontrol.wenb": True, "wen": False, "xcontrol.rwlenb": True, "xcontrol.rwlen": False,
     "xcontrol.rwlb": True, "xcontrol.rwl": False,
     "xcontrol.xce.m": True, "xcontrol.xce.mb": False, "xcontrol.ceq": False, "xcontrol.xce.qb": True,
@@ -254,7 +280,7 @@ def start_check(cells, wordlines):
     lines = window_lines("lead", CHECK_FROM_NS, CHECK_TO_NS, "the lead-in's check window")
     lines += ["let supply = v(vdd)[0]", "let changed = 0"]
     for cell, value in cells.items():
-        difference = f"(v({cell}.q) - v({cell}.qb))"
+        difference = f"(v({storage(cell, 'q')}) - v({storage(cell, 'qb')}))"
         if value:
             lines.append(f"let changed = changed + (vecmin({difference} + 10 * (1 - lead)) lt 0.5 * supply)")
         else:
@@ -266,7 +292,7 @@ def start_check(cells, wordlines):
 
 
 def start_saves(cells, wordlines):
-    return [f"v({cell}.{side})" for cell in cells for side in ("q", "qb")] + [f"v({wordline})" for wordline in wordlines]
+    return [f"v({storage(cell, side)})" for cell in cells for side in ("q", "qb")] + [f"v({wordline})" for wordline in wordlines]
 
 
 def macro_cells(words):
@@ -375,7 +401,7 @@ def cell_state_lines(cells, from_ns, to_ns):
     over [from_ns, to_ns] as a fraction of the supply."""
     lines = window_lines("window", from_ns, to_ns, "the cell-state window") + ["let supply = v(vdd)[0]"]
     for cell in cells:
-        lines.append(f"let level = mean((v({cell}.q) - v({cell}.qb)) * window) / mean(window) / supply")
+        lines.append(f"let level = mean((v({storage(cell, 'q')}) - v({storage(cell, 'qb')})) * window) / mean(window) / supply")
         lines.append(f"echo cell {cell} $&level")
     return lines
 

@@ -9,7 +9,9 @@ ACCESS_WORDS[30], ACCESS_WORDS[31] = 0xAA, 0x55
 ACCESS_OPERATIONS = [("idle",), ("read", 30), ("read", 31), ("read", 30), ("idle",)]
 ACCESS_TIMED = [2, 3]
 ACCESS_SAVES = ["v(vdd)", "v(clk)"] + [f"v({name})" for name in deck.OUTPUTS] + ["v(xmacro.sae)", "v(xmacro.wl15)"]
-ACCESS_SAVES += [f"v(xmacro.{line}{column})" for line in ("bl", "blb") for column in (14, 15)]
+ACCESS_SAVES += ["v(xmacro.xcontrol.rwl)", "v(xmacro.le)", "v(xmacro.iso)"]
+ACCESS_SAVES += [f"v(xmacro.{line}{column})" for line in ("bl", "blb") for column in range(patterns.COLUMNS)]
+ACCESS_SAVES += ["v(xmacro.xslice7.sa)", "v(xmacro.xslice7.sab)"]
 
 
 def access_deck(title, includes):

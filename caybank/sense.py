@@ -46,7 +46,9 @@ def offset_deck(includes, bisections=BISECTIONS, range_v=RANGE_V, regeneration=F
     lines = ["caybank sense amplifier offset, bisection of the input difference"]
     lines += [f".include {path}" for path in includes]
     lines += ["", ".param difference=0", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "",
-              "xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
+              "* the read window held open, so sense enable alone shuts the isolation",
+              "vrenb renb 0 0",
+              "xdrive preb ysel0 ysel1 sae renb force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
               "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout vdd vdd 0 sense_slice",
               "xload q qn sae dout vbench vbench 0 sg13g2_dfrbp_1", ""]
 
@@ -130,7 +132,8 @@ def delay_deck(includes, window_ns, split_v=DELAY_SPLIT_MV / 1000):
     lines = ["caybank sense amplifier, sense enable to DOUT at a set split"]
     lines += [f".include {path}" for path in includes]
     lines += ["", ".param read=1", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "",
-              "xdrive preb ysel0 ysel1 sae force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
+              "vrenb renb 0 0",
+              "xdrive preb ysel0 ysel1 sae renb force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
               "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout vdd vdd 0 sense_slice",
               "xload q qn 0 dout vbench vbench 0 sg13g2_dfrbp_1"]
     lines += [f"xslice{index} vdd vdd vdd vdd pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout{index} vdd vdd 0 sense_slice"

@@ -60,8 +60,8 @@ ACCESS = Part("bitcell.sp", "xaxl", NMOS, 0.2)
 TAIL = Part("sense_slice.sp", "xa5", NMOS, 2.0)
 SENSE_PAIR = Part("sense_slice.sp", "xa1", NMOS, 1.6, 0.25)
 SAE_GATES = (
-    Part("slice_drive.sp", "xi1", PMOS, 1.2),
-    Part("slice_drive.sp", "xi4", NMOS, 1.5),
+    Part("slice_drive.sp", "xi1", PMOS, 2.0),
+    Part("slice_drive.sp", "xi4", NMOS, 1.0),
     Part("slice_drive.sp", "xlan", NMOS, 1.5),
     Part("slice_drive.sp", "xlap", PMOS, 0.8),
 )
@@ -78,31 +78,36 @@ MINIMUM_WN_UM = 0.15
 DELAY_LENGTH_UM = 0.35
 DELAY_STAGES = ("xd1", "xd2", "xd3", "xd4")
 
-WORD_LINE_WIRE = Wire("array.sp", "cwwl0", 4.5)
-REPLICA_WIRE = Wire("control.sp", "cwrwl", 4.5)
+# a row's wire in the extracted array (build/extracted/array.spice, rows other than 7 and 8 beside the
+# tie row), which the replica word line carries as a capacitor
+WORD_LINE_WIRE_FF = 16.1
+REPLICA_WIRE = Wire("control.sp", "cwrwl", WORD_LINE_WIRE_FF)
 PREDECODE_WIRE = Wire("row_decoder.sp", "cwpl0", 3.0)
 WLEN_WIRE = Wire("caybank.sp", "cwwlen", 5.0)
 # sense enable's 32 um along the slices, the estimate the driver was sized with; the wire is now
 # carried by the slices' extracted layout (about 12 fF over eight slices, wire and coupling)
 SAE_WIRE_FF = 5.0
 DONEB_WIRE = Wire("control.sp", "cwdoneb", 2.0)
-WIRES = (WORD_LINE_WIRE, REPLICA_WIRE, PREDECODE_WIRE, WLEN_WIRE, DONEB_WIRE)
+WIRES = (REPLICA_WIRE, PREDECODE_WIRE, WLEN_WIRE, DONEB_WIRE)
 FIXED_PARTS = (ACCESS, TAIL, REPLICA_PULL_DOWN) + SAE_GATES + WRITE_ENABLE_GATES + LATCH_GATES + DSET_GATES \
     + DFF_FEEDBACK + DFF_DRIVE["fall"] + DFF_DRIVE["rise"]
 
 # measured trims, carried as they are
 TRIMMED = {
-    "xrwa": Carried(1.6, "trimmed from 0.9 um so a read word line is open 0.2 ns at ss_cold"),
     "xrlp": Carried(0.9, "trimmed so rwlen rises 15 ps before wlen at ss_cold"),
     "xwnp3": Carried(0.65, "trimmed so a write word line keeps its former end"),
 }
 
 # netlist widths that the table rule does not give
 CARRIED_AGAINST_RULE = {
+    "xg": Carried(2.0, "the rule's width on the drawn row slows the row gate as much as it speeds the word line; "
+                       "kept until the decoder is drawn at the row pitch"),
+    "xh": Carried(2.0, "kept with xg"),
     "xd": Carried(1.0, "sized for more wlb load than the gates of xg and xh present"),
     "xwnn": Carried(3.0, "sized for more wlenb load than the gates of xwlp and xwln present"),
     "xren": Carried(0.45, "scaled from xwnn by load per um of stack, not from the gates of xrlp and xrln"),
-    "xsen": Carried(1.0, "slow on purpose, sized at FO5 for more saeb load than the gates of xsap and xsan present"),
+    "xsen": Carried(1.5, "widened from 1 um so sense enable rises about 55 ps after the read word line closes "
+                         "at ss_cold on the drawn array"),
     "xsap": Carried(5.0, "no target is named for the sense enable rise, and FO4 gives a narrower device"),
     "xlan1": Carried(0.6, "no target is named for the reset latch, and FO4 gives a wider device"),
 }
@@ -376,13 +381,13 @@ def size(tables):
     access_gates = COLUMNS * ACCESS_PER_CELL
 
     # word-line driver
-    word_line = tables.part_cap(ACCESS, access_gates) + WORD_LINE_WIRE.ff
-    rise = round_width(width_for_delay(tables, word_line, 100.0, PMOS, "rise"))
-    fall = round_width(width_for_fanout(tables, word_line, 1.7, NMOS))
+    word_line = tables.part_cap(ACCESS, access_gates) + WORD_LINE_WIRE_FF
+    rise = carried(sizing, "xg", round_width(width_for_delay(tables, word_line, 100.0, PMOS, "rise")))
+    fall = carried(sizing, "xh", round_width(width_for_fanout(tables, word_line, 1.7, NMOS)))
     sizing.assign("row_decoder.sp", row_instances("xg"), rise)
     sizing.assign("row_decoder.sp", row_instances("xh"), fall)
-    sizing.add("xg", inverter_stage(tables, "word line rise (xg)", word_line, rise, PMOS, "rise", "0.1 ns"))
-    sizing.add("xh", inverter_stage(tables, "word line fall (xh)", word_line, fall, NMOS, "fall", "FO1.7"))
+    sizing.add("xg", inverter_stage(tables, "word line rise (xg)", word_line, rise, PMOS, "rise", "carried"))
+    sizing.add("xh", inverter_stage(tables, "word line fall (xh)", word_line, fall, NMOS, "fall", "carried"))
 
     # row gate, a nand3 of wlen, pl and ph
     row_gate = rise * cp + fall * cn
@@ -473,12 +478,12 @@ def size(tables):
     sizing.add("xrwp", inverter_stage(tables, "rwl rise (xrwp)", rwl, replica_up, PMOS, "rise", "as xg"))
 
     rwlb = replica_up * cp + replica_down * cn + read_off * cp + enable_stack * cn
-    replica_stack = carried(sizing, "xrwa", None)
+    replica_stack = stack
     replica_release = UNTIMED["xrwd"].width_um
     sizing.assign("control.sp", ["xrwa", "xrwb", "xrwc"], replica_stack)
     sizing.assign("control.sp", ["xrwd", "xrwe"], replica_release)
     sizing.add("xrwa", inverter_stage(tables, "rwlb fall (xrwa..xrwc)", rwlb, replica_stack, NMOS, "fall",
-                                      "trimmed", ROW_GATE_STACK))
+                                      "as a row", ROW_GATE_STACK))
 
     # replica enable
     rwlen = replica_stack * cn + replica_release * cp
@@ -563,8 +568,9 @@ def sense_pair(tables):
         "vgs_v": vgs,
         "gm_over_id": tables.gm_over_id(NMOS, SENSE_PAIR.length_um, vgs),
         "area_um2": area,
-        "sigma_mv": AVT_MV_UM / math.sqrt(area),
-        "least_area_um2": (AVT_MV_UM / OFFSET_SIGMA_MV) ** 2,
+        # each device draws its own threshold, so the pair's difference has sqrt(2) of one device's sigma
+        "sigma_mv": math.sqrt(2) * AVT_MV_UM / math.sqrt(area),
+        "least_area_um2": 2 * (AVT_MV_UM / OFFSET_SIGMA_MV) ** 2,
     }
 
 
@@ -604,7 +610,7 @@ def report(tables, sizing):
               f"  tail xa5 at vgs {VDD:g} V and the sweep's {sweeps.GMID_VDS_V:g} V drain: {sense['tail_ua']:.0f} uA",
               f"  {sense['density_ua_per_um']:.1f} uA/um a side at "
               f"vgs {sense['vgs_v']:.3f} V, gm/ID {sense['gm_over_id']:.2f} /V",
-              f"  area {sense['area_um2']:.2f} um2 each, pair offset sigma {sense['sigma_mv']:.1f} mV "
+              f"  area {sense['area_um2']:.2f} um2 each, pair offset sigma {sense['sigma_mv']:.1f} mV before the loads "
               f"(at most {OFFSET_SIGMA_MV:g} mV needs {sense['least_area_um2']:.3f} um2)"]
     return "\n".join(lines) + "\n"
 

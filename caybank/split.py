@@ -48,3 +48,25 @@ def trials_from_log(text):
             raise SplitError(f"garbled trial line: {line!r}") from None
         trials.append((value, int(positive > negative)))
     return trials
+
+
+def latch_hold(time, sense, enable, latch, latch_bar, vdd, after):
+    """Time from the output latch settling to its enable falling through half the supply, after sense
+    enable first rises past `after`. The latch has settled once both of its nodes stay within 10% of
+    the supply of the rail they end on, judged up to the enable's fall; a latch that has not settled
+    by then gives a negative hold, measured to the fall from the end of the run."""
+    time = np.asarray(time, dtype=float)
+    rise = timing.crossing(time, sense, vdd / 2, after, rising=True)
+    if rise is None:
+        raise SplitError("sense enable never rose")
+    close = timing.crossing(time, enable, vdd / 2, rise, rising=False)
+    if close is None:
+        raise SplitError("the latch enable never fell after sense enable")
+
+    band = 0.1 * vdd
+    final = float(np.interp(close, time, np.asarray(latch) - np.asarray(latch_bar)))
+    settled = rise
+    for node, high in ((latch, final > 0), (latch_bar, final < 0)):
+        moment = timing.settle(time, node, rise, close, vdd if high else 0.0, band)
+        settled = max(settled, time[-1] if moment is None else moment)
+    return close - settled

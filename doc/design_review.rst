@@ -163,3 +163,69 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - t_ce is printed by the wake bench and named in the README beside t_ready, and a write is presented at the least working interval and must land.
      - wake bench (t_ce_ns, least-interval write)
      - yes
+   * - R22
+     - The bitline_split row compared the bitline split with an offset referred to the amplifier's own nodes. At SAE the nodes of the first drawn slice held only 44 to 59% of the bitline split, so sigma(offset / split) taken at the amplifier was 0.117 to 0.146 against 1/6, and the weakest of 100 samples had 26.6 mV.
+     - critical
+     - The row takes its split between the amplifier's nodes at SAE, with the bitline split printed beside it. The amplifier's nodes are drawn compact, at most 3 fF of wire each, and have their own precharge, so they hold most of the bitline split.
+     - split bench: bitline_split and amp_split (every sample at least 60 mV) at five corners, amplifier_share printed
+     - SPLIT_STATUS
+   * - R23
+     - The output latch's enable followed SAE by about 0.1 to 0.2 ns, and nothing judged how long after the latch settled it closed; a weak mismatch sample could close it on an unsettled value. The DOUT track ran beside the latch node qb.
+     - minor
+     - The output latch is written only by a resolved amplifier, its enable closes at least 150 ps after the latch settles, and the DOUT track is drawn away from the latch's nodes.
+     - latch_hold on every split-bench sample at five corners
+     - LATCH_STATUS
+   * - R24
+     - The isolation devices reopened when SAE and the latch enable fell while the column was still selected, and the amplifier's low node pulled the selected bitline 0.35 to 0.58 V further down after every read, resting on the output latch's inverter input for about 3 ns.
+     - major
+     - Isolation conducts only in a read, from the end of precharge until SAE, and stays off until the next precharge. The amplifier's nodes are precharged and equalised to VDDP by devices of their own.
+     - bitline_hold in the access bench at five corners, read_energy
+     - HOLD_STATUS
+   * - R25
+     - The model compared the bitline split with the amplifier-node offset, took sigma from 8 runs, gave every slice the same offset, and added the transistor read's own SAE and sense-to-DOUT delays back into its access time, so its agreement was close to a replay.
+     - major
+     - The model uses the amplifier-node split, sigma from at least 20 fixed-seed samples or the hand estimate if larger, its own offset for each slice, and an access time that is the sum of its equations with the sense-to-DOUT delay from the slice alone.
+     - model_split and model_agreement, the model reference
+     - MODEL_STATUS
+   * - R26
+     - The offset had a mean of -3.3 to -4.1 mV at the five corners because the tail coupled unequally to the two amplifier nodes (2.644 against 2.541 fF) and falls 0.65 V at SAE. The README gave another cause.
+     - minor
+     - Tail drawn symmetric to both nodes, the slice extracted again, the cause corrected in the README and the failure notes.
+     - split bench: offset at five corners without mismatch, in the datasheet
+     - OFFSET_STATUS
+   * - R27
+     - The second bank's glue on VDD with a clock gate keeps switching in sleep with CLK and the inputs toggling, about 5.4 uA at ff_hot against 3.0 uA.
+     - critical
+     - SLEEP enters the glue, every pin enters a NOR with SLEEP whose SLEEP device sits at the rail, block enables and bank clocks are held low in sleep.
+     - caybank2's sleep row, with the second bank
+     - no
+   * - R28
+     - The drawn word line was not held to the replica that closes it and times SAE. A word line 0.2 ns slower than the replica would close before it is up, and an array row with an ideal ramp into bare bitlines would pass a cell with half the read current.
+     - major
+     - The replica carries the extracted array's word-line load; the array row drives its word line through the word-line driver's netlist and loads its bitlines with the slice's netlist; the access bench prints the read word line's lag behind the replica at rise and fall. The decoder's tracking row comes with the drawn decoder.
+     - array_split in the array's configuration; wordline_lag_rise_ps and wordline_lag_fall_ps in the access bench; the tracking row with the row decoder
+     - ARRAY_STATUS
+   * - R29
+     - The second bank's DOUT select needs a read strobe that caybank does not bring out, and taking SAE brings an unforced VDDP signal into VDD.
+     - major
+     - caybank brings out RS, the output latches' enable on VDD, held low by FORCE; the select is a NOR set-reset latch set by bank 0's RS and cleared by bank 1's.
+     - caybank2's bank_function, with the second bank
+     - no
+   * - R30
+     - Two-bank decks cost about 19 s a cycle, so the planned rows would add 45 to 80 CPU minutes, and a short idle stretch never tries the full-swing first access.
+     - major
+     - caybank2's benches and its fault share at most 60 CPU minutes, with retention judged from each cell's state against its initial condition and the idle bank started with its bitlines at 0 V.
+     - caybank2's CPU minutes, with the second bank
+     - no
+   * - R31
+     - caybank2's read energy had 0.1 pJ for the glue and the idle bank, about half of what the bank clock pins, the glue's clock nodes and the DOUT select draw.
+     - minor
+     - 0.2 pJ for the glue and the idle bank, with caybank held at most 1.7 pJ before caybank2 is built.
+     - caybank2's energy row, with the second bank
+     - no
+   * - R32
+     - The amplifier's netlist gave its input pair one device's threshold sigma (6.2 mV); the pair's difference is the square root of two times that, 8.7 mV, before the loads, and the 20 samples' 6.1 to 6.8 mV agreed with the wrong figure, so every figure in offset sigmas read about a third high.
+     - major
+     - The hand figure corrected beside the devices; the model's sigma is the larger of its samples' sigma and the hand estimate, said which; amp_split judges against the 10 mV budget, not a measured sigma.
+     - model_split, the model reference, amp_split
+     - MODEL_STATUS

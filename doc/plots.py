@@ -154,7 +154,7 @@ def slowest_read(table, vdd):
     """The timed read and the DOUT bit that set the access figure."""
     reads = [(cycle, plans.ACCESS_OPERATIONS[cycle][1]) for cycle in plans.ACCESS_TIMED]
     reads = [(cycle, word, plans.ACCESS_WORDS[word]) for cycle, word in reads]
-    times = [measured for measured, _ in access.measure(table, reads)]
+    times = [result[0] for result in access.measure(table, reads)]
     cycle, word, data = reads[int(np.argmax(times))]
     time = table["time"] * 1e9
     fall = timing.crossing(time, table["v(clk)"], vdd / 2, deck.fall_time(cycle) - 1.0, rising=False)

@@ -55,23 +55,23 @@ xrln rwlen rwlenb vss vss sg13_lv_nmos w=0.6u l=0.13u
 * a read's word line closes four gates after rwlb falls, so rwlb sets how far the bitlines swing
 xrdn rd weq vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrdp rd weq vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xrwa rwlb rwlen rw1 vss sg13_lv_nmos w=1.6u l=0.13u         $ three in series as in a row, trimmed from 0.9 um so the word line is open 0.2 ns at ss_cold, FO7.1 into 18.0 fF of off and driver gates, tphl 214 ps by the inverter table
-xrwb rw1 rd rw2 vss sg13_lv_nmos w=1.6u l=0.13u             $ fires in reads only
-xrwc rw2 vddp vss vss sg13_lv_nmos w=1.6u l=0.13u
+xrwa rwlb rwlen rw1 vss sg13_lv_nmos w=0.9u l=0.13u         $ three in series at the row's width, so its fall lags the row gate by the 18.0 fF of off and driver gates on rwlb and the read word line stays open about 0.3 ns at ss_cold
+xrwb rw1 rd rw2 vss sg13_lv_nmos w=0.9u l=0.13u             $ fires in reads only
+xrwc rw2 vddp vss vss sg13_lv_nmos w=0.9u l=0.13u
 xrwd rwlb rwlen vddp vddp sg13_lv_pmos w=0.6u l=0.13u       $ release at the reset is not timed
 xrwe rwlb rd vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xrwp rwl rwlb vddp vddp sg13_lv_pmos w=2u l=0.13u           $ same driver as a row, FO4.4 into 21.2 fF with the sense and reset gates, tplh 128 ps at ss_cold by the inverter table
+xrwp rwl rwlb vddp vddp sg13_lv_pmos w=2u l=0.13u           $ same driver as a row, FO6.9 into 32.8 fF with the sense and reset gates, tplh 195 ps at ss_cold by the inverter table
 xrwn rwl rwlb vss vss sg13_lv_nmos w=2u l=0.13u
 xrwg vss rwl vss vss sg13_lv_nmos w=6.4u l=0.13u            $ gate load of 32 access devices
-cwrwl rwl vss 4.5f                                           $ word-line wire
+cwrwl rwl vss 16.1f                                          $ a row's wire in the extracted array
 
 * sense enable, reads only because the replica fires only in reads
 * sense enable rises 30 to 40 ps after the word line has closed. the split is then held on the
 * bitlines, and the mux and isolation devices have carried most of it to the amplifier nodes.
 xsep1 saeb rwl vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xsep2 saeb doneb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xsen1 saeb rwl se1 vss sg13_lv_nmos w=1u l=0.13u            $ slow on purpose, FO4.4 into 11.9 fF, tphl 182 ps at ss_cold from the nand2 of the gate table, 1 um where the FO5 rule gives 0.8 um
-xsen2 se1 doneb vss vss sg13_lv_nmos w=1u l=0.13u
+xsen1 saeb rwl se1 vss sg13_lv_nmos w=1.5u l=0.13u            $ FO3.3 into 11.9 fF, tphl 141 ps at ss_cold from the nand2 of the gate table, widened from 1 um so sense enable rises about 55 ps after the read word line closes
+xsen2 se1 doneb vss vss sg13_lv_nmos w=1.5u l=0.13u
 xsap sae saeb vddp vddp sg13_lv_pmos w=5u l=0.13u           $ eight latch tails, four slice drive gates and 5 fF of wire, FO3.6 into 42.5 fF, tplh 103 ps at ss_cold by the inverter table, 5 um where the FO4 rule gives 4.5 um
 xsan sae saeb vss vss sg13_lv_nmos w=2.5u l=0.13u           $ half of xsap, FO3.6, tphl 111 ps at ss_cold by the inverter table
 

@@ -29,10 +29,10 @@ def row(index):
         + note("predecoder pull-ups only reset the driver input"),
         f"xf{index} wlb{index} ph{high} vddp vddp sg13_lv_pmos w=0.4u l=0.13u",
         f"xg{index} wl{index} wlb{index} vddp vddp sg13_lv_pmos w=2u l=0.13u"
-        + note("32 access gates and 4.5 fF of wire, 16.2 fF, FO3.4 for a 0.1 ns rise, tplh 100 ps at ss_cold "
-               "by the inverter table"),
+        + note("32 access gates and 16.1 fF of drawn wire, 27.8 fF, FO5.8, tplh 166 ps at ss_cold by the "
+               "inverter table; kept at the width signed off on the estimated row until the decoder is drawn"),
         f"xh{index} wl{index} wlb{index} vss vss sg13_lv_nmos w=2u l=0.13u"
-        + note("fall ends a read, FO1.7 into 16.2 fF, tphl 60 ps at ss_cold by the inverter table"),
+        + note("fall ends a read, FO2.9 into 27.8 fF, tphl 93 ps at ss_cold by the inverter table"),
         f"xk{index} wl{index} clamp vss vss sg13_lv_nmos w=0.3u l=0.13u"
         + note("holds the floating word line in sleep, sinks only leakage"),
         "",

@@ -71,10 +71,11 @@ def test_changed_cells_names_a_flipped_a_missing_and_an_undecided_cell():
     assert sorted(deck.changed_cells(states, words)) == sorted([flipped, "xmacro.xarray.xr15c15", "xmacro.xarray.xr0c0"])
 
 
-def test_start_check_tests_each_cell_in_its_own_direction():
+def test_start_check_tests_each_cell_in_its_own_direction(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     lines = deck.start_check({"a": 1, "b": 0}, ["wl0"])
-    one = [line for line in lines if "v(a.q)" in line][0]
-    zero = [line for line in lines if "v(b.q)" in line][0]
+    one = [line for line in lines if "v(a_q)" in line][0]
+    zero = [line for line in lines if "v(b_q)" in line][0]
     assert "vecmin" in one and "lt 0.5 * supply" in one
     assert "vecmax" in zero and "gt -0.5 * supply" in zero
     assert any("v(wl0)" in line and "gt 0.1" in line for line in lines)
@@ -142,3 +143,35 @@ def test_other_errors_are_not_rerun(tmp_path, monkeypatch):
     with pytest.raises(deck.SimulationError, match="unknown subckt|Error"):
         deck.run(tmp_path / "run", "title\n.options method=gear klu\n.end\n")
     assert not (tmp_path / "run" / "first.log").exists()
+
+
+def test_flat_array_tells_the_extracted_array_from_the_schematic(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt bitcell wl bl blb vdd vss\n.ends\n.subckt array wl0 bl0 blb0 vdd vss\n"
+                         "xr0c0 wl0 bl0 blb0 vdd vss bitcell\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt array wl0 bl0 blb0 vdd vss\n"
+                         "X0 xr0c0_q wl0 bl0 vss sg13_lv_nmos w=0.2u l=0.13u\n.ends\n")
+    assert not deck.flat_array(str(schematic))
+    assert deck.flat_array(str(extracted))
+    assert deck.flat_array(None)
+
+
+def test_flat_array_refuses_a_netlist_without_a_whole_array(tmp_path):
+    for text in (".subckt other a b\n.ends\n", ".subckt array wl0 bl0\nX0 a b c d n\n"):
+        path = tmp_path / "netlist.spice"
+        path.write_text(text)
+        deck.flat_array.cache_clear()
+        with pytest.raises(deck.SimulationError):
+            deck.flat_array(str(path))
+
+
+def test_storage_names_follow_the_netlist(tmp_path, monkeypatch):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt array wl0 vdd vss\nX0 xr0c0_q wl0 vss vss sg13_lv_nmos w=0.2u l=0.13u\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted))
+    assert deck.storage("xmacro.xarray.xr3c4", "qb") == "xmacro.xarray.xr3c4_qb"
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt array wl0 vdd vss\nxr0c0 wl0 bl0 blb0 vdd vss bitcell\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic))
+    assert deck.storage("xmacro.xarray.xr3c4", "qb") == "xmacro.xarray.xr3c4.qb"

@@ -140,25 +140,27 @@ def test_every_stage_has_a_load_fanout_and_delay(checked_in):
     _, result = checked_in
     for key, stage in result.stages.items():
         assert stage.load_ff > 0 and stage.fanout > 0, key
-        if key != "xwnp3":
+        if key not in ("xwnp3", "xrwa"):
             assert 10 < stage.delay_ps < 400, key
+    # both stacks drive loads past the table and are timed in simulation
     assert result.stages["xwnp3"].delay_ps is None
+    assert result.stages["xrwa"].delay_ps is None
 
 
 def test_sense_pair_meets_the_offset_target(checked_in):
     _, result = checked_in
     sense = result.sense
     assert sense["area_um2"] == pytest.approx(0.4)
-    assert sense["sigma_mv"] == pytest.approx(3.9 / math.sqrt(0.4))
+    assert sense["sigma_mv"] == pytest.approx(math.sqrt(2) * 3.9 / math.sqrt(0.4))
     assert sense["sigma_mv"] <= sizing.OFFSET_SIGMA_MV
-    assert sense["least_area_um2"] == pytest.approx(0.1521)
+    assert sense["least_area_um2"] == pytest.approx(0.3042)
     assert 1 < sense["gm_over_id"] < 30
 
 
 def test_report_runs_on_the_checked_in_tables(capsys):
     assert sizing.main([]) == 0
     out = capsys.readouterr().out
-    assert "wlen rise (xwlp)" in out and "xrwa: 1.6 um" in out
+    assert "wlen rise (xwlp)" in out and "xsen: 1.5 um" in out
 
 
 # arithmetic with known answers
@@ -199,7 +201,7 @@ def test_pmos_counts_as_the_inverter_of_half_its_width(synthetic):
 def test_word_line_counts_both_access_devices_of_every_cell(checked_in):
     tables, result = checked_in
     assert sizing.COLUMNS * sizing.ACCESS_PER_CELL == 32
-    expected = 32 * 0.2 * tables.gate_cap(sizing.NMOS) + 4.5
+    expected = 32 * 0.2 * tables.gate_cap(sizing.NMOS) + 16.1
     assert result.stages["xh"].load_ff == pytest.approx(expected)
     assert result.sizes["control.sp", "xrwg"][0] == pytest.approx(6.4)
 

@@ -48,3 +48,34 @@ def test_split_at_sense_fails_without_sense_enable():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(split.SplitError):
         split.split_at_sense(time, np.zeros(11), np.ones(11), np.ones(11), 1.2, 0)
+
+
+def latch_waves(flip_latch):
+    time = np.linspace(0, 2.0, 2001)
+    sense = np.clip((time - 0.95) * 12, 0, 1.2)                  # half supply at 1.0
+    enable = np.clip((time - 0.9) * 12, 0, 1.2) - np.clip((time - 1.55) * 12, 0, 1.2)   # falls through 0.6 at 1.6
+    rising = np.clip((time - 1.1) * 6, 0, 1.2)                   # within 10% at 1.28
+    falling = 1.2 - np.clip((time - 1.1) * 12, 0, 1.2)           # within 10% at 1.19
+    latch, latch_bar = (rising, falling) if flip_latch else (falling, rising)
+    return time, sense, enable, latch, latch_bar
+
+
+def test_latch_hold_from_the_slower_node_in_both_polarities():
+    for flip_latch in (True, False):
+        time, sense, enable, latch, latch_bar = latch_waves(flip_latch)
+        hold = split.latch_hold(time, sense, enable, latch, latch_bar, 1.2, 0.5)
+        assert hold == pytest.approx(0.32, abs=2e-3)
+
+
+def test_latch_hold_is_negative_for_a_latch_that_never_settles():
+    time, sense, enable, latch, latch_bar = latch_waves(True)
+    stuck = np.full_like(time, 0.6)
+    assert split.latch_hold(time, sense, enable, stuck, latch_bar, 1.2, 0.5) < 0
+
+
+def test_latch_hold_refuses_a_missing_enable_fall_or_sense():
+    time, sense, enable, latch, latch_bar = latch_waves(True)
+    with pytest.raises(split.SplitError):
+        split.latch_hold(time, sense, np.full_like(time, 1.2), latch, latch_bar, 1.2, 0.5)
+    with pytest.raises(split.SplitError):
+        split.latch_hold(time, np.zeros_like(time), enable, latch, latch_bar, 1.2, 0.5)
