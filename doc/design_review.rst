@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of caybank was reviewed before design by reviewers who had only the specification, the plan and the locked limits, and who worked concrete cases through it by reading and arithmetic. A second review of the plan and the specification added four cases (S1 to S4). The first macro was then read as a designer would read it (every netlist and bench, the measurement code, the access waveforms at ss_cold) and its sign-off run again, and the plan was changed for sleep entry, sense timing and simulation cost; that review added cases R13 to R21. Each case below held for the plan or the first macro; its fix is in the architecture and the circuits, and the last column says whether the test or run that covers it exists yet.
+The plan of caybank was reviewed before design by reviewers who had only the specification, the plan and the locked limits, and who worked concrete cases through it by reading and arithmetic. A second review of the plan and the specification added four cases (S1 to S4). The first macro was then read as a designer would read it (every netlist and bench, the measurement code, the access waveforms at ss_cold) and its sign-off run again, and the plan was changed for sleep entry, sense timing and simulation cost; that review added cases R13 to R21. The macro with drawn slices and its model was read in the same way (R22 to R26), the amplifier's netlist was read against the kit's mismatch model (R32), and the plan for the drawn column, the decoder and the second bank was reviewed by reading and arithmetic (R27 to R31). Each case below held for the plan or the first macro; its fix is in the architecture and the circuits, and the last column says whether the test or run that covers it exists yet.
 
 .. list-table::
    :header-rows: 1

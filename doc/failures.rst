@@ -159,3 +159,8 @@ A model that compared the bitline split with the amplifier's offset
 The model took the bitline split at SAE, 116.9 mV at tt, and divided it by a sigma from eight offset runs, 5.0 mV, for 23.4 sigmas. The offset is referred to the amplifier's nodes, which held only 52.1 mV at that SAE, and eight runs read low against 6.56 mV from twenty and 8.72 mV for the input pair by hand. Its sense-to-DOUT delays came from the column run at the column's own split, so the regeneration term was zero there and the agreement with the transistor read was close to a replay. The model now takes the amplifier-node split, the larger of the twenty samples' sigma and the hand estimate, and the sense-to-DOUT delays from the slice alone at a 50 mV split, and the same slice gives 5.97 sigmas.
 
 The first slice-alone run read 1 and then 0 in one transient. At ss_cold the amplifier's low node from the first read had not recovered through the isolation device and the 2 kohm bitline drive by the second SAE, which found the nodes 48 mV the wrong way, and DOUT never fell. Each read is now a run of its own from the operating point.
+
+Read word line closed before it was up on the drawn array
+---------------------------------------------------------
+
+With the extracted array in place of the estimated one, a row's word line carries 16.1 fF of wire against the 4.5 fF estimated, 27.8 fF in all, and rises in about 166 ps at ss_cold instead of 100 ps. The replica, trimmed on the estimated row so that a read word line stayed open 0.2 ns, then closed it 172 ps after its 50% point at only 0.94 V, and the split at SAE fell to 42 mV at ss_cold (access bench, 113 mV before). The replica now carries the extracted row's wire, its pull-down stack is a row's 0.9 um instead of the trimmed 1.6 um, so the read word line stays open about 0.29 ns and reaches full level, and the sense enable nand is 1.5 um instead of 1 um so SAE still rises about 55 ps after the word line closes. The split at SAE is 170 mV at ss_cold and the access 1.618 ns (access bench on the repaired schematic slices and the extracted array). The word-line driver stays at 2 um until the decoder is drawn, since the rule's 3.5 um on the drawn row slows the row gate by as much as it speeds the word line.

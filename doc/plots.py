@@ -145,6 +145,7 @@ def load_read(run):
     folder = Path(run) / "spec" / "access" / "ss_cold"
     names = ["v(vdd)", "v(clk)", "v(xmacro.wl15)", "v(xmacro.sae)"]
     names += [f"v(xmacro.{line}{column})" for line in ("bl", "blb") for column in (14, 15)]
+    names += ["v(xmacro.iso)", "v(xmacro.le)", "v(xmacro.xslice7.sa)", "v(xmacro.xslice7.sab)"]
     names += [f"v(dout{bit})" for bit in range(BITS)]
     return {"folder": folder, "table": wave_table(folder / "access.txt", names),
             "access": value(run, "read_access", "ss_cold")}
@@ -176,14 +177,16 @@ def draw_read(data, out):
     column = 14 + (word & 1)
     shown = (time >= deck.rise_time(cycle) - 0.5) & (time <= fall + 4.0)
 
-    fig, (logic, bitlines) = figure(2, [3, 2])
+    fig, (logic, bitlines, sense) = figure(3, [3, 2, 2])
     traces = [(logic, "v(clk)", "CLK", "0.3"), (logic, "v(xmacro.wl15)", "WL15", "tab:blue"),
               (logic, "v(xmacro.sae)", "SAE", "tab:orange"), (logic, f"v(dout{bit})", f"DOUT{bit}", "tab:green"),
               (bitlines, f"v(xmacro.bl{column})", f"BL{column}", "tab:purple"),
-              (bitlines, f"v(xmacro.blb{column})", f"BLB{column}", "tab:brown")]
+              (bitlines, f"v(xmacro.blb{column})", f"BLB{column}", "tab:brown"),
+              (sense, "v(xmacro.xslice7.sa)", "SA", "tab:purple"), (sense, "v(xmacro.xslice7.sab)", "SAB", "tab:brown"),
+              (sense, "v(xmacro.iso)", "ISO", "tab:cyan"), (sense, "v(xmacro.le)", "LE", "tab:olive")]
     for axis, name, label, colour in traces:
         axis.plot(time[shown], table[name][shown], color=colour, label=label)
-    for axis in (logic, bitlines):
+    for axis in (logic, bitlines, sense):
         axis.axvline(fall, color="0.5", linestyle=":", linewidth=1)
         axis.axvline(fall + figure_ns, color="tab:red", linestyle="--", linewidth=1)
         axis.set_ylabel("V")
@@ -192,11 +195,12 @@ def draw_read(data, out):
     logic.annotate("", xy=(fall + figure_ns, 0.5 * vdd), xytext=(fall, 0.5 * vdd),
                    arrowprops={"arrowstyle": "<->", "color": "tab:red"})
     logic.text(fall + figure_ns + 0.1, 0.6 * vdd, f"access {figure_ns:.2f} ns", color="tab:red", fontsize=8)
-    bitlines.set_xlabel("time (ns)")
+    sense.set_xlabel("time (ns)")
     logic.set_title(f"Read of word {word} (far row 15, column {column}) at {corner_text('ss_cold')}", fontsize=10)
     fig.subplots_adjust(left=0.08, right=0.86, top=0.92, bottom=0.17, hspace=0.08)
     save(fig, out, "read_ss_cold.png",
-         f"The timed read that sets read_access, and its last DOUT bit. Falling CLK dotted, the read_access figure "
+         f"The timed read that sets read_access, its last DOUT bit, the far slice's amplifier nodes, isolation "
+         f"gate (low is open) and output latch enable. Falling CLK dotted, the read_access figure "
          f"from spec/values.csv dashed. {source(data['folder'])}")
 
 

@@ -9,24 +9,44 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = "1/0 5/0 6/0 8/0 19/0 10/0 14/0 31/0"
+WIDTH = 1600
 
 
 def main():
-    gds, png = sys.argv[1], Path(sys.argv[2])
-    window = [float(value) for value in sys.argv[3].split(",")] if len(sys.argv) > 3 else None
+    arguments = sys.argv[1:]
+    under = None
+    if "--under" in arguments:
+        at = arguments.index("--under")
+        under = arguments[at + 1]
+        del arguments[at:at + 2]
+    gds, png = arguments[0], Path(arguments[1])
+    window = [float(value) for value in arguments[2].split(",")] if len(arguments) > 2 else None
 
-    # a tall block such as the slice is drawn lying down with its bitlines on the left
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
+    if under:
+        # a block that abuts from below, its top edge on this block's y = 0 and its left edge on x = 0
+        below = db.Layout()
+        below.read(under)
+        placed = layout.create_cell(below.top_cell().name)
+        placed.copy_tree(below.top_cell())
+        joined = layout.create_cell("joined")
+        joined.insert(db.CellInstArray(top.cell_index(), db.Trans()))
+        joined.insert(db.CellInstArray(placed.cell_index(), db.DTrans(0, -placed.dbbox().top)))
+        top = joined
+
+    # a tall drawing is laid down with its top on the left
     bounds = db.DBox(*window) if window else top.dbbox()
     turned = layout.create_cell("turned")
     if bounds.height() > bounds.width():
         turned.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R90)))
-        size = (2400, 200)
+        size = (WIDTH, round(WIDTH * bounds.width() / bounds.height()))
+        if window:
+            window = [-window[3], window[0], -window[1], window[2]]
     else:
         turned.insert(db.CellInstArray(top.cell_index(), db.Trans()))
-        size = (2400, round(2400 * bounds.height() / bounds.width()))
+        size = (WIDTH, round(WIDTH * bounds.height() / bounds.width()))
     with tempfile.TemporaryDirectory() as folder:
         turned_gds = os.path.join(folder, "turned.gds")
         turned.write(turned_gds)
