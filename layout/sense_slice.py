@@ -1,5 +1,6 @@
-"""Types out the sense slice layout, build/gds/sense_slice.gds, at the pitch of two columns."""
+"""Types out the sense slice layout, build/gds/sense_slice.gds, two drawn bitcell columns wide."""
 
+import itertools
 import sys
 from pathlib import Path
 
@@ -18,125 +19,185 @@ METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
 
-WIDTH = 3.8
+WIDTH = 6.52
 GRID = 0.005
 PITCH = 0.4
+TOP = 0.7
 METAL1_HALF = 0.105
-LEG_X = 1.55
 SUPPLIES = ("vdd", "vddp", "vss")
-
-# metal2 tracks, vertical at the least metal2 pitch; metal1 runs along the rows
-TRACKS = {f"T{index}": 0.25 + 0.42 * index for index in range(9)}
-
-# the slice top to bottom: wells, legs and ties, each placed two rows below the one before
-# a leg is a column of diffusion with gates across it, rows alternating contact and gate
-# contact: ("c", net, tracks); gate: ("g", net, side, link); ("n",) leaves a series node uncontacted
-# a gate's link is a list of tracks, "line" for a metal1 line across the slice, "strap" to join the
-# poly of the gate above it on the same side (also as a fifth element beside a line), "twin" to carry
-# on the gate of the leg beside it, or "jumper" to tie a dummy gate to the contacts either
-# side of it with metal1 beside the leg (a via there would sit too close to theirs)
-def pair(source, source_link, dummies):
-    """Input or load pair as AABBBBAA, so both devices share one centroid and each drain has two rows."""
-    a, b = ("g", "sab", "r", ["T5"]), ("g", "sa", "l", ["T3"])
-    rows = [("c", source, source_link), dummies[0], ("c", source, source_link)]
-    for gate, drain in ((a, "sa"), (b, "sab"), (b, "sab"), (a, "sa")):
-        track = "T3" if drain == "sa" else "T5"
-        rows += [gate, ("c", drain, [track]), gate, ("c", source, source_link)]
-    rows += [dummies[1], ("c", source, source_link)]
-    return rows
+SPACING = {METAL1: 0.18, METAL2: 0.21, GATPOLY: 0.18}
 
 
-# bitlines: each has a vdd shield on one side and its own column's mux line on the other, so the
-# true and complement lines of a column see the same load and no coupling between them
-# amplifier: sa and sab run either side of tail, each with its gate pads on its own side, and the
-# legs that they touch are centred on tail's track
-FLOOR = [
-    ("nwell",),
-    ("tie", "vdd"),
+def mirror(x):
+    return round(WIDTH - x, 3)
 
-    # precharge and equalise
-    ("leg", "p", 0.5, 0.13, [("c", "bl0", ["T1"]), ("g", "pg", "l", "line"), ("c", "vdd", []),
-                             ("g", "pg", "l", "strap"), ("c", "blb0", ["T5"])]),
-    ("leg", "p", 0.5, 0.13, [("c", "bl1", ["T3"]), ("g", "pg", "l", "strap"), ("c", "vdd", []),
-                             ("g", "pg", "l", "strap"), ("c", "blb1", ["T7"])]),
-    ("leg", "p", 0.4, 0.13, [("c", "bl0", ["T1"]), ("g", "pg", "l", "strap"), ("c", "blb0", ["T5"])]),
-    ("leg", "p", 0.4, 0.13, [("c", "bl1", ["T3"]), ("g", "pg", "l", "strap"), ("c", "blb1", ["T7"])]),
 
-    # mux, pmos halves
-    ("leg", "p", 0.6, 0.13, [("c", "bl0", ["T1"]), ("g", "ysb0", "l", "line"), ("c", "mbl", ["T2"]),
-                             ("g", "ysb1", "r", "line"), ("c", "bl1", ["T3"])]),
-    ("leg", "p", 0.6, 0.13, [("c", "blb0", ["T5"]), ("g", "ysb0", "l", "strap"), ("c", "mblb", ["T6"]),
-                             ("g", "ysb1", "r", "strap"), ("c", "blb1", ["T7"])]),
-    ("end",),
-
-    # mux, nmos halves
-    ("leg", "n", 0.6, 0.13, [("c", "bl0", ["T1"]), ("g", "ys0", "l", "line"), ("c", "mbl", ["T2"]),
-                             ("g", "ys1", "r", "line"), ("c", "bl1", ["T3"])]),
-    ("leg", "n", 0.6, 0.13, [("c", "blb1", ["T7"]), ("g", "ys1", "r", "strap"), ("c", "mblb", ["T6"]),
-                             ("g", "ys0", "l", "strap"), ("c", "blb0", ["T5"])]),
-
-    # write driver
-    ("leg", "n", 1.2, 0.13, [("c", "mbl", ["T2"]), ("g", "wen", "l", "line"), ("n",),
-                             ("g", "dinb", "r", ["T7"]), ("c", "vss", []), ("g", "din", "r", ["T1"]), ("n",),
-                             ("g", "wen", "l", "strap"), ("c", "mblb", ["T6"])]),
-    ("tie", "vss"),
-
-    # isolation, a mirrored pair on one gate, so the edge that cuts it couples into sa and sab alike
-    ("nwell",),
-    ("twin", "p", 0.8, 0.13, [("c", "mbl", ["T2"]), ("g", "iso", "l", "line"), ("c", "sa", ["T3"])],
-     [("c", "mblb", ["T6"]), ("g", "iso", "l", "twin"), ("c", "sab", ["T5"])], ("T2", "T6")),
-    ("tie", "vdd"),
-    ("end",),
-
-    # amplifier, nmos pair and tail
-    ("leg", "n", 0.4, 0.25, pair("tail", ["T4"], [("g", "tail", "l", "jumper"), ("g", "tail", "r", "jumper")]), "T4"),
-    ("leg", "n", 1.0, 0.13, [("c", "tail", ["T4"]), ("g", "sae", "l", "line"), ("c", "vss", []),
-                             ("g", "sae", "l", "strap"), ("c", "tail", ["T4"])]),
-    ("tie", "vss"),
-
-    # amplifier, pmos pair on vddp; fingers of 0.2 um take their contacts on wider diffusion
-    ("nwell",),
-    ("leg", "p", 0.2, 0.25, pair("vddp", [], [("g", "vddp", "l", "line"), ("g", "vddp", "r", "line")]), "T4"),
-    ("leg", "p", 0.6, 0.13, [("c", "nsa", ["T2"]), ("g", "sa", "l", ["T3"]), ("c", "vddp", []),
-                             ("g", "sab", "r", ["T5"]), ("c", "nsab", ["T6"])], "T4"),
-    ("leg", "p", 0.6, 0.13, [("c", "dinb", ["T7"]), ("g", "din", "l", ["T1", "+T3"]), ("c", "vddp", [])], "T4"),
-    ("tie", "vddp"),
-    ("end",),
-
-    # output latch
-    ("leg", "n", 0.3, 0.13, [("c", "nsa", ["T2"]), ("g", "sa", "l", ["T3"]), ("c", "vss", []),
-                             ("g", "sab", "r", ["T5"]), ("c", "nsab", ["T6"])], "T4"),
-    ("leg", "n", 0.3, 0.13, [("c", "dinb", ["T7"]), ("g", "din", "l", ["T1"]), ("c", "vss", [])]),
-    ("leg", "n", 1.2, 0.13, [("c", "q", ["T3"]), ("g", "nsa", "l", ["T2"]), ("n",),
-                             ("g", "le", "l", "line"), ("c", "vss", []), ("g", "le", "l", "strap"), ("n",),
-                             ("g", "nsab", "l", ["T6"]), ("c", "qb", ["T5"])]),
-    ("leg", "n", 0.3, 0.13, [("c", "q", ["T3"]), ("g", "qb", "l", ["T5"]), ("c", "vss", []),
-                             ("g", "q", "l", ["T3"]), ("c", "qb", ["T5"])]),
-    ("leg", "n", 1.0, 0.13, [("c", "dout", ["T4"]), ("g", "qb", "l", ["T5"]), ("c", "vss", [])]),
-    ("tie", "vss"),
-
-    # keepers and output driver
-    ("nwell",),
-    ("leg", "p", 0.6, 0.13, [("c", "q", ["T3"]), ("g", "qb", "l", ["T5"]), ("c", "vdd", []),
-                             ("g", "q", "l", ["T3"]), ("c", "qb", ["T5"])]),
-    ("leg", "p", 1.0, 0.13, [("c", "dout", ["T4"]), ("g", "qb", "l", ["T5"]), ("c", "vdd", []),
-                             ("g", "qb", "l", ["T5"]), ("c", "dout", ["T4"])]),
-    ("tie", "vdd"),
-    ("end",),
-]
-
-# vdd shields beside the bitlines, tied to the vdd rails of the top well and run down to the last
-# bitline contact
-SHIELDS = ["T0", "T4", "T8"]
-BITLINES = ("bl0", "blb0", "bl1", "blb1")
-
-# ports on metal2 tracks: net, track, edge
-EDGE_PORTS = [("bl0", "T1", "top"), ("blb0", "T5", "top"), ("bl1", "T3", "top"), ("blb1", "T7", "top"),
-              ("din", "T1", "bottom"), ("dout", "T4", "bottom")]
+# metal2 tracks, vertical. The bitlines enter at the drawn array's columns; between bl0 and blb0 four
+# tracks fit at even spacing, and every track right of the centre mirrors one on the left.
+TRACKS = {"bl0": 0.41, "blb0": 2.85, "L1": 0.898, "L2": 1.386, "L3": 1.874, "L4": 2.362,
+          "sa": 2.85, "nmos": 2.2, "pmos": 0.75, "nsa": 2.362, "da": 1.386, "q": 2.362}
+for name, x in list(TRACKS.items()):
+    partner = {"bl0": "bl1", "blb0": "blb1", "sa": "sab", "nsa": "nsab", "da": "db", "q": "qb"}.get(name)
+    if partner:
+        TRACKS[partner] = mirror(x)
+    elif name.startswith("L"):
+        TRACKS["R" + name[1]] = mirror(x)
+    elif name in ("nmos", "pmos"):
+        TRACKS[name + "_r"] = mirror(x)
+TRACKS.update({"dout": 0.41, "din": TRACKS["R2"], "dinb": TRACKS["L2"], "redge": mirror(0.21)})
 
 
 def row_y(row):
     return -PITCH * row
+
+
+def leg(kind, width, length, x, row, items, pads=None):
+    """A column of diffusion centred on x from row on, rows alternating contact and gate.
+    contact: ("c", net, link); gate: ("g", net, side, link); ("n",) leaves a series node uncontacted.
+    A link is a list of tracks, "line" for a metal1 line across the slice, "strap" to join the poly of
+    the gate above it on the same side, "bare" for poly out to the pad side with no pad, or "none" when
+    another leg's poly covers the gate. A gate may carry its poly on to a given x (span), and a gate
+    with a pad may also be strapped to the gate above it."""
+    return {"kind": kind, "width": width, "length": length, "x": x, "row": row, "items": items}
+
+
+def c(net, link):
+    return ("c", net, link)
+
+
+def g(net, side, link, span=None, strap=False):
+    return ("g", net, side, link, span, strap)
+
+
+N = ("n",)
+
+
+# the slice top to bottom
+def floor():
+    legs, ties, wells, wires, joins = [], [], [], [], []
+    ties.append((0, "vss", "p"))
+
+    # column mux, nmos halves: column 0 on the left in rows 2 to 4, column 1 mirrored in rows 4 to 6,
+    # so each select line crosses only the other column's empty rows
+    outer, inner = 1.142, 2.118
+    legs += [leg("n", 0.6, 0.13, outer, 2, [c("bl0", ["bl0"]), g("ys0", "l", "line", inner + 0.48), c("mbl", ["L1"])]),
+             leg("n", 0.6, 0.13, inner, 2, [c("blb0", ["blb0"]), g("ys0", "l", "none"), c("mblb", ["L4"])]),
+             leg("n", 0.6, 0.13, mirror(outer), 4,
+                 [c("bl1", ["bl1"]), g("ys1", "r", "line", mirror(inner) - 0.48), c("mbl", ["R1"])]),
+             leg("n", 0.6, 0.13, mirror(inner), 4, [c("blb1", ["blb1"]), g("ys1", "r", "none"), c("mblb", ["R4"])])]
+
+    # write driver, and the data inverter between its halves
+    legs += [leg("n", 1.2, 0.13, 1.4, 8, [c("mbl", ["L1"]), g("wen", "l", "line"), N, g("dinb", "l", ["dinb"]),
+                                          c("vss", "line")]),
+             leg("n", 1.2, 0.13, mirror(1.4), 8, [c("mblb", ["R4"]), g("wen", "r", "line"), N, g("din", "r", ["din"]),
+                                                  c("vss", "line")]),
+             leg("n", 0.3, 0.13, 3.26, 10, [c("dinb", ["L3"]), g("din", "r", ["din"]), c("vss", "line")])]
+
+    # vdd well: the data inverter's pmos, whose source is on vddp, then precharge and equalise, then the
+    # mux's pmos halves as two fingers sharing the bitline contact, and the isolation pair
+    ties.append((15, "vdd", "n"))
+    legs.append(leg("p", 0.6, 0.13, 3.26, 17, [c("dinb", ["dinb", "L3"]), g("din", "r", ["din"]), c("vddp", "line")]))
+    for column, x, side in ((0, 1.63, "l"), (1, mirror(1.63), "r")):
+        bl, blb = f"bl{column}", f"blb{column}"
+        items = [c(bl, [bl]), g("pg", side, "line"), c("vdd", "line"), g("pg", side, "strap"), c(blb, [blb]),
+                 g("pg", side, "strap"), c(bl, [bl])]
+        legs.append(leg("p", 0.5, 0.13, x, 21, items))
+    joins.append(("pg", "L2", [22]))
+    for column, first, gate, tracks, side in ((0, 29, "ysb0", ("L1", "L4"), "l"), (1, 31, "ysb1", ("R1", "R4"), "r")):
+        bl, blb = f"bl{column}", f"blb{column}"
+        x_outer, x_inner = (outer, inner) if column == 0 else (mirror(outer), mirror(inner))
+        span = x_inner + 0.48 if side == "l" else x_inner - 0.48
+        first_gate = g(gate, side, "line", span) if column == 0 else g(gate, side, "bare", span)
+        second_gate = g(gate, side, "strap", span) if column == 0 else g(gate, side, "line", span, True)
+        legs += [leg("p", 0.6, 0.13, x_outer, first, [c("mbl", [tracks[0]]), first_gate, c(bl, [bl]), second_gate,
+                                                      c("mbl", [tracks[0]])]),
+                 leg("p", 0.6, 0.13, x_inner, first, [c("mblb", [tracks[1]]), g(gate, side, "none"), c(blb, [blb]),
+                                                      g(gate, side, "none"), c("mblb", [tracks[1]])])]
+    wires += [("mblb", 37, ["L4", "R4", "R3"]), ("mbl", 38, ["L1", "R1", "L3"])]
+    legs += [leg("p", 1.2, 0.13, 2.2, 40, [c("mbl", ["L3"]), g("iso", "l", "line"), c("sa", ["sa"])]),
+             leg("p", 1.2, 0.13, mirror(2.2), 40, [c("mblb", ["R3"]), g("iso", "r", "line"), c("sab", ["sab"])])]
+    wells.append((0, WIDTH, 15, 42))
+
+    # data line to the right edge, clear of the amplifier
+    wires.append(("din", 36, ["din", "redge"]))
+
+    # amplifier tail: sense enable over the isolation line, so it fires only once the isolation is cut
+    legs.append(leg("n", 2.0, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "l", "line"), N, g("sae", "l", "line"),
+                                               c("tail", ["nmos", "nmos_r"])]))
+    joins.append(("iso", "L1", [41, 46]))
+
+    # cross-coupled pairs in common centroid: pmos in a vddp stripe at each edge, nmos beside it on the
+    # substrate, one gate across both. The right half is the left mirrored, with sa and sab exchanged,
+    # and one row lower, so that no two wires of a row cross.
+    stripe = ("pmos", "pmos_r")
+    for side, first in (("l", 51), ("r", 52)):
+        own, other = ("sa", "sab") if side == "l" else ("sab", "sa")
+        px, nx = (0.75, 2.2) if side == "l" else (mirror(0.75), mirror(2.2))
+        pad = "r" if side == "l" else "l"
+        reach = nx - 0.4 if side == "l" else nx + 0.4
+        supply_track, tail_track = (("pmos", "nmos") if side == "l" else ("pmos_r", "nmos_r"))
+        legs += [leg("p", 0.4, 0.25, px, first, [c(own, [own]), g(other, pad, "none", reach), c("vddp", [supply_track]),
+                                                 g(own, pad, "none", reach), c(other, [other])]),
+                 leg("n", 0.8, 0.25, nx, first, [c(own, [own]), g(other, pad, [other]), c("tail", [tail_track]),
+                                                 g(own, pad, [own]), c(other, [other])])]
+    ties += [(49, "vddp", "n", 0.3, 1.15, ["pmos"]), (49, "vddp", "n", mirror(1.15), mirror(0.3), ["pmos_r"])]
+
+    # amplifier precharge, and the equaliser in two halves; precharge reaches them on tracks at the edges
+    # and one wire under the isolation pair, where it runs beside sa and sab alike
+    for side, first in (("l", 58), ("r", 60)):
+        own, other = ("sa", "sab") if side == "l" else ("sab", "sa")
+        px = 0.75 if side == "l" else mirror(0.75)
+        supply_track, gate_track = ("pmos", "L2") if side == "l" else ("pmos_r", "R2")
+        pad = "r" if side == "l" else "l"
+        legs.append(leg("p", 0.4, 0.13, px, first, [c("vddp", [supply_track]), g("pg", pad, [gate_track]),
+                                                    c(own, [own]), g("pg", pad, "strap"), c(other, [other])]))
+    wires.append(("pg", 43, ["L2", "R2"]))
+    stubs = []
+
+    # output latch's write gates: own node low and the other node's inverter low
+    for side, first in (("l", 66), ("r", 70)):
+        own, other = ("sa", "sab") if side == "l" else ("sab", "sa")
+        inverted, other_inverted = ("nsa", "nsab") if side == "l" else ("nsab", "nsa")
+        write = "da" if side == "l" else "db"
+        px, nx = (0.75, 2.3) if side == "l" else (mirror(0.75), mirror(2.3))
+        pad = "r" if side == "l" else "l"
+        reach = nx - 0.15 if side == "l" else nx + 0.15
+        supply_track, ground_track = (("pmos", "L3") if side == "l" else ("pmos_r", "R3"))
+        legs += [leg("p", 0.6, 0.13, px, first,
+                     [c(inverted, [inverted]), g(own, pad, "none", reach), c("vddp", [supply_track]),
+                      g(other_inverted, pad, "none", reach), N, g(own, pad, "none", reach), c(write, [write])]),
+                 leg("n", 0.3, 0.13, nx, first,
+                     [c(inverted, [inverted]), g(own, pad, [own]), c("vss", [ground_track]),
+                      g(other_inverted, pad, [other_inverted]), c(write, [write]), g(own, pad, [own]),
+                      c("vss", [ground_track])])]
+    wells += [(0, 1.46, 49, 72), (mirror(1.46), WIDTH, 49, 76)]
+
+    # output latch, keepers and the DOUT driver
+    legs += [leg("n", 1.2, 0.13, 1.4, 79, [c("q", ["q"]), g("da", "l", ["da"]), N, g("le", "l", "line"),
+                                           c("vss", "line")]),
+             leg("n", 1.2, 0.13, mirror(1.4), 79, [c("qb", ["qb"]), g("db", "r", ["db"]), N, g("le", "r", "line"),
+                                                   c("vss", "line")]),
+             leg("n", 0.3, 0.13, 3.26, 85, [c("q", ["q"]), g("qb", "r", ["qb"]), c("vss", "line"), g("q", "l", ["q"]),
+                                            c("qb", ["qb"])]),
+             leg("n", 1.0, 0.13, 1.0, 85, [c("dout", ["dout"]), g("qb", "r", ["qb"]), c("vss", "line")])]
+    ties.append((91, "vss", "p"))
+    ties.append((94, "vdd", "n"))
+    legs += [leg("p", 0.6, 0.13, 3.26, 96, [c("q", ["q"]), g("qb", "r", ["qb"]), c("vdd", "line"), g("q", "l", ["q"]),
+                                            c("qb", ["qb"])]),
+             leg("p", 1.0, 0.13, 1.0, 96, [c("dout", ["dout"]), g("qb", "r", ["qb"]), c("vdd", "line"),
+                                           g("qb", "r", "strap"), c("dout", ["dout"])])]
+    wells.append((0, WIDTH, 94, 100))
+    joins += [("vss", "L3", [83]), ("vss", "R3", [83])]
+
+    # neighbouring rows of one net meet in metal1, since their vias would sit too close; sab gets the
+    # same piece of metal1 as sa, so the two nodes stay equal
+    bridges = [("sa", "sa", 53, 54, 54), ("sab", "sab", 51, 52, None), ("nsab", "nsab", 69, 70, 69)]
+    return legs, ties, wells, wires, joins, bridges, stubs
+
+
+# pins on metal2 at the edges: net, track, edge
+EDGE_PORTS = [("bl0", "bl0", "top"), ("blb0", "blb0", "top"), ("bl1", "bl1", "top"), ("blb1", "blb1", "top"),
+              ("din", "redge", "bottom"), ("dout", "dout", "bottom")]
 
 
 class Slice:
@@ -145,14 +206,15 @@ class Slice:
         self.cell = self.library.new_cell("sense_slice")
         self.select = []
         self.vias = {}
+        self.owned = {METAL1: [], METAL2: [], GATPOLY: []}
         self.previous_gate = {}
-        self.gate_end = {}
-        self.bitlines_done = False
-        self.shield_end = 0
+        self.lines = {}
 
-    def rect(self, layer, x0, y0, x1, y1):
+    def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, x1, y0, y1 = (round(value / GRID) * GRID for value in (min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)))
         shape = gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1])
+        if layer in self.owned and net is not None:
+            self.owned[layer].append((net, x0, y0, x1, y1))
         if layer == PSD:
             self.select.append(shape)
         else:
@@ -172,38 +234,39 @@ class Slice:
             self.rect(CONT, x, y - 0.08, x + 0.16, y + 0.08)
         return start, start + span
 
-    def metal1(self, net, x0, x1, y):
-        if x0 is None:
-            if net == "vdd" and not self.bitlines_done:
-                for track in SHIELDS:
-                    self.via("vdd", track, y)
-            self.rect(METAL1, 0, y - METAL1_HALF, WIDTH, y + METAL1_HALF)
+    def line(self, net, y):
+        self.rect(METAL1, 0, y - METAL1_HALF, WIDTH, y + METAL1_HALF, net)
+        self.lines.setdefault(net, []).append(y)
+        if net not in self.labelled or net in SUPPLIES:
             self.label(net, 0.3, y, "metal1")
-            return
+            self.labelled.add(net)
+
+    def metal1(self, net, x0, x1, y):
         # metal1 islands need 0.09 um2
         if x1 - x0 < 0.44:
             centre = (x0 + x1) / 2
             x0, x1 = centre - 0.22, centre + 0.22
-        self.rect(METAL1, x0, y - METAL1_HALF, x1, y + METAL1_HALF)
+        self.rect(METAL1, x0, y - METAL1_HALF, x1, y + METAL1_HALF, net)
 
     def via(self, net, track, y):
+        if (track, round(y, 3)) in self.viafree:
+            return
         x = TRACKS[track]
         self.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.vias.setdefault((track, net), []).append(y)
 
     def connect(self, net, x0, x1, y, link):
-        if link == "line" or net in SUPPLIES:
-            self.metal1(net, None, None, y)
+        if link == "line":
+            self.line(net, y)
             return
-        # a track named with a leading + only stretches the row across it, to match a neighbour's crossings
-        xs = [TRACKS[track.lstrip("+")] for track in link]
+        xs = [TRACKS[track] for track in link]
         self.metal1(net, min([x0] + [x - 0.145 for x in xs]), max([x1] + [x + 0.145 for x in xs]), y)
         for track in link:
-            if not track.startswith("+"):
-                self.via(net, track, y)
+            self.via(net, track, y)
 
-    def leg(self, kind, width, length, first, items, centre=None):
-        x0 = LEG_X if centre is None else round((TRACKS[centre] - width / 2) / GRID) * GRID
+    def leg(self, spec):
+        kind, width, length, first, items = spec["kind"], spec["width"], spec["length"], spec["row"], spec["items"]
+        x0 = round((spec["x"] - width / 2) / GRID) * GRID
         x1 = x0 + width
         contact_x0, contact_x1 = x0 + min(0, width - 0.3) / 2, x1 - min(0, width - 0.3) / 2
         top, bottom = row_y(first) + 0.15, row_y(first + len(items) - 1) - 0.15
@@ -214,109 +277,142 @@ class Slice:
         for index, item in enumerate(items):
             y = row_y(first + index)
             if item[0] == "c":
-                if item[1] in BITLINES:
-                    self.shield_end = min(self.shield_end, y)
                 self.rect(ACTIV, contact_x0, y - 0.15, contact_x1, y + 0.15)
                 start, end = self.contacts(contact_x0, contact_x1, y)
                 self.connect(item[1], start - 0.05, end + 0.05, y, item[2])
             elif item[0] == "g":
-                _, net, side, link, *also = item
-                if link == "twin":
-                    self.rect(GATPOLY, self.gate_end[(net, y)], y - length / 2, x1 + 0.18, y + length / 2)
-                    continue
+                _, net, side, link, span, strapped = item
+                half = length / 2
                 if side == "l":
-                    self.rect(GATPOLY, x0 - 0.5, y - length / 2, x1 + 0.18, y + length / 2)
-                    self.gate_end[(net, y)] = x1
+                    poly = [x0 - 0.5, x1 + 0.18]
                     pad, strap = (x0 - 0.5, x0 - 0.2), (x0 - 0.5, x0 - 0.37)
                 else:
-                    self.rect(GATPOLY, x0 - 0.18, y - length / 2, x1 + 0.5, y + length / 2)
+                    poly = [x0 - 0.18, x1 + 0.5]
                     pad, strap = (x1 + 0.2, x1 + 0.5), (x1 + 0.37, x1 + 0.5)
-                if link == "strap" or "strap" in also:
-                    self.rect(GATPOLY, strap[0], self.previous_gate[(net, side)], strap[1], y)
-                if link == "jumper":
-                    centre = self.gate_pad(pad, y)
-                    reach = x0 + 0.1 if side == "l" else x1 - 0.1
-                    for level in (y + PITCH, y - PITCH):
-                        self.rect(METAL1, min(centre - 0.13, reach), level - METAL1_HALF,
-                                  max(centre + 0.13, reach), level + METAL1_HALF)
-                    self.rect(METAL1, centre - 0.13, y + PITCH, centre + 0.13, y - PITCH)
-                elif link != "strap":
-                    centre = self.gate_pad(pad, y)
+                if link == "none":
+                    poly = [x0 - 0.18, x1 + 0.18]
+                if span is not None:
+                    poly = [min(poly[0], span), max(poly[1], span)]
+                self.rect(GATPOLY, poly[0], y - half, poly[1], y + half, net)
+                if link == "strap" or strapped:
+                    self.rect(GATPOLY, strap[0], self.previous_gate[(spec["x"], net, side)], strap[1], y, net)
+                if link not in ("strap", "none", "bare"):
+                    centre = self.gate_pad(pad, y, net)
                     self.connect(net, centre - 0.13, centre + 0.13, y, link)
-                self.previous_gate[(net, side)] = y
+                self.previous_gate[(spec["x"], net, side)] = y
 
-    def gate_pad(self, pad, y):
+    def gate_pad(self, pad, y, net):
         """Poly pad with its contact; returns the contact's centre."""
-        self.rect(GATPOLY, pad[0], y - 0.15, pad[1], y + 0.15)
+        self.rect(GATPOLY, pad[0], y - 0.15, pad[1], y + 0.15, net)
         centre = (pad[0] + pad[1]) / 2
         self.rect(CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
         return centre
 
-    def tie(self, row, net, well):
+    def tie(self, row, net, well, x0=0.3, x1=WIDTH - 0.3, link="line"):
         y = row_y(row)
-        self.rect(ACTIV, 0.3, y - 0.15, WIDTH - 0.3, y + 0.15)
+        self.rect(ACTIV, x0, y - 0.15, x1, y + 0.15)
         if well == "p":
-            self.rect(PSD, 0.2, y - 0.25, WIDTH - 0.2, y + 0.25)
-        self.contacts(0.3, WIDTH - 0.3, y)
-        self.metal1(net, None, None, y)
+            self.rect(PSD, x0 - 0.1, y - 0.25, x1 + 0.1, y + 0.25)
+        start, end = self.contacts(x0, x1, y)
+        if link == "line":
+            self.line(net, y)
+        else:
+            self.connect(net, start - 0.05, end + 0.05, y, link)
+            self.label(net, (start + end) / 2, y, "metal1")
+
+    def wire(self, net, row, tracks):
+        y = row_y(row)
+        xs = [TRACKS[track] for track in tracks]
+        self.metal1(net, min(xs) - 0.145, max(xs) + 0.145, y)
+        for track in tracks:
+            self.via(net, track, y)
+
+    def join(self, net, track, rows):
+        for row in rows:
+            self.via(net, track, row_y(row))
 
     def tracks(self, top_y, bottom_y):
         ends = {(track, net): edge for net, track, edge in EDGE_PORTS}
         for (track, net), ys in self.vias.items():
             x = TRACKS[track]
             top, bottom = max(ys) + 0.145, min(ys) - 0.145
+            # metal2 islands need 0.144 um2
+            if top - bottom < 0.72:
+                middle = (top + bottom) / 2
+                top, bottom = middle + 0.36, middle - 0.36
             edge = ends.get((track, net))
-            if net == "vdd":
-                top, bottom = top_y, self.shield_end - 0.145
             if edge == "top":
                 top = top_y
             elif edge == "bottom":
                 bottom = bottom_y
-            self.rect(METAL2, x - 0.1, top, x + 0.1, bottom)
+            self.rect(METAL2, x - 0.1, top, x + 0.1, bottom, net)
             if edge:
                 self.label(net, x, top - 0.1 if edge == "top" else bottom + 0.1, "metal2")
 
     def draw(self):
-        row, well_top, in_well = 0, None, False
-        for position, entry in enumerate(FLOOR):
-            if entry[0] == "nwell":
-                # a substrate tie needs three rows to the first device in the nwell
-                if FLOOR[position - 1][0] == "tie":
-                    row += 1
-                well_top, in_well = row, True
-                continue
-            if entry[0] == "end":
-                self.bitlines_done = True
-                # nwell encloses p+ diffusion by 0.31 um and an nwell tie by 0.24 um
-                last = FLOOR[position - 1]
-                self.rect(NWELL, 0, row_y(well_top) + 0.46, WIDTH,
-                          row_y(row - 2) - 0.15 - (0.24 if last[0] == "tie" else 0.31))
-                row, in_well = row + 1, False
-                continue
-            if entry[0] == "tie":
-                self.tie(row, entry[1], "n" if in_well else "p")
-                row += 2
-            elif entry[0] == "twin":
-                _, kind, width, length, left, right, centres = entry
-                self.leg(kind, width, length, row, left, centres[0])
-                self.leg(kind, width, length, row, right, centres[1])
-                row += len(left) + 1
-            else:
-                _, kind, width, length, items, *centre = entry
-                self.leg(kind, width, length, row, items, *centre)
-                row += len(items) + 1
-        self.tracks(row_y(0) + 0.5, row_y(row - 2) - 0.5)
+        self.labelled = set()
+        legs, ties, wells, wires, joins, bridges, stubs = floor()
+        self.viafree = set()
+        for net, track, upper, lower, bare in bridges:
+            x = TRACKS[track]
+            self.rect(METAL1, x - 0.145, row_y(upper) + METAL1_HALF, x + 0.145, row_y(lower) - METAL1_HALF, net)
+            if bare is not None:
+                self.viafree.add((track, round(row_y(bare), 3)))
+        last = 0
+        for spec in legs:
+            self.leg(spec)
+            last = max(last, spec["row"] + len(spec["items"]) - 1)
+        for row, net, well, *extent in ties:
+            self.tie(row, net, well, *extent)
+            last = max(last, row)
+        for net, row, tracks in wires:
+            self.wire(net, row, tracks)
+        for net, track, rows in joins:
+            self.join(net, track, rows)
+        for net, row, track in stubs:
+            self.connect(net, TRACKS[track], TRACKS[track], row_y(row), [track])
+
+        # nwell encloses p+ diffusion by 0.31 um and an nwell tie by 0.24 um
+        for x0, x1, first, end in wells:
+            self.rect(NWELL, x0, row_y(first) + 0.46, x1, row_y(end) - 0.46)
+        self.bottom = row_y(last) - 0.5
+        self.tracks(TOP, self.bottom)
 
         # select regions closer than their 0.31 um spacing are merged
         merged = gdstk.offset(self.select, 0.16, join="miter", layer=PSD[0], datatype=PSD[1])
         self.cell.add(*gdstk.offset(merged, -0.16, join="miter", layer=PSD[0], datatype=PSD[1]))
         return self.library
 
+    def check(self):
+        """Shapes of different nets closer than their layer's spacing, and vias closer than theirs, as
+        text lines."""
+        faults = []
+        vias = sorted((TRACKS[track], y) for (track, _), ys in self.vias.items() for y in ys)
+        for (xa, ya), (xb, yb) in itertools.combinations(vias, 2):
+            if (xa, ya) != (xb, yb) and max(abs(xa - xb), abs(ya - yb)) < 0.19 + 0.22 - 1e-6:
+                faults.append(f"via1 at ({xa}, {ya}) and ({xb}, {yb})")
+        for layer, shapes in self.owned.items():
+            space = SPACING[layer] - 1e-6
+            for (net_a, *a), (net_b, *b) in itertools.combinations(shapes, 2):
+                if net_a == net_b:
+                    continue
+                dx = max(a[0] - b[2], b[0] - a[2], 0)
+                dy = max(a[1] - b[3], b[1] - a[3], 0)
+                if (dx * dx + dy * dy) ** 0.5 < space:
+                    faults.append(f"layer {layer}: {net_a} {a} against {net_b} {b}")
+        return faults
+
 
 def main():
     output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sense_slice.gds")
     output.parent.mkdir(parents=True, exist_ok=True)
-    Slice().draw().write_gds(output)
+    drawn = Slice()
+    library = drawn.draw()
+    faults = drawn.check()
+    if faults:
+        print("\n".join(faults), file=sys.stderr)
+        sys.exit(1)
+    library.write_gds(output)
 
 
 if __name__ == "__main__":

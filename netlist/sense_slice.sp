@@ -3,10 +3,10 @@
 * precharge and equalise, both columns
 xp0a bl0 pg vdd vdd sg13_lv_pmos w=0.5u l=0.13u           $ 27 fF back from 0 V well inside the high phase
 xp0b blb0 pg vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xp0e bl0 pg blb0 vdd sg13_lv_pmos w=0.4u l=0.13u
+xp0e bl0 pg blb0 vdd sg13_lv_pmos w=0.5u l=0.13u
 xp1a bl1 pg vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xp1b blb1 pg vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xp1e bl1 pg blb1 vdd sg13_lv_pmos w=0.4u l=0.13u
+xp1e bl1 pg blb1 vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * column mux
 xm0a bl0 ys0 mbl vss sg13_lv_nmos w=0.6u l=0.13u          $ nmos half carries the write
@@ -20,7 +20,7 @@ xm1d blb1 ysb1 mblb vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * write driver
 xwin dinb din vss vss sg13_lv_nmos w=0.3u l=0.13u
-xwip dinb din vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xwip dinb din vddp vdd sg13_lv_pmos w=0.6u l=0.13u         $ drawn in the vdd well beside the write driver, its junctions reverse-biased in sleep
 xw1 mbl wen wx1 vss sg13_lv_nmos w=1.2u l=0.13u           $ pulls 27 fF through the mux in 0.15 ns at sf_cold
 xw2 wx1 dinb vss vss sg13_lv_nmos w=1.2u l=0.13u
 xw3 mblb wen wx2 vss sg13_lv_nmos w=1.2u l=0.13u
@@ -35,7 +35,7 @@ xs2 mblb iso sab vdd sg13_lv_pmos w=1.2u l=0.13u
 * collapsed vddp well in sleep
 xr1 sa pg vddp vddp sg13_lv_pmos w=0.4u l=0.13u           $ a node read low back to vddp well inside the high phase
 xr2 sab pg vddp vddp sg13_lv_pmos w=0.4u l=0.13u
-xr3 sa pg sab vddp sg13_lv_pmos w=0.3u l=0.13u
+xr3 sa pg sab vddp sg13_lv_pmos w=0.8u l=0.13u            $ drawn as two halves, one beside each node
 
 * sense amplifier
 * input pair of 0.4 um2 each, 6.2 mV threshold sigma a device, so 8.7 mV for the pair's difference
