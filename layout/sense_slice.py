@@ -16,6 +16,8 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 
@@ -25,7 +27,7 @@ PITCH = 0.4
 TOP = 0.7
 METAL1_HALF = 0.105
 SUPPLIES = ("vdd", "vddp", "vss")
-SPACING = {METAL1: 0.18, METAL2: 0.21, GATPOLY: 0.18}
+SPACING = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, GATPOLY: 0.18}
 
 
 def mirror(x):
@@ -44,7 +46,8 @@ for name, x in list(TRACKS.items()):
         TRACKS["R" + name[1]] = mirror(x)
     elif name in ("nmos", "pmos"):
         TRACKS[name + "_r"] = mirror(x)
-TRACKS.update({"dout": 0.41, "din": TRACKS["R2"], "dinb": TRACKS["L2"], "redge": mirror(0.21)})
+TRACKS.update({"dout": 0.41, "din": TRACKS["R2"], "dinb": TRACKS["L2"], "redge": mirror(0.21), "drop": TRACKS["R2"],
+               "rise": TRACKS["L2"]})
 
 
 def row_y(row):
@@ -99,10 +102,11 @@ def floor():
     legs.append(leg("p", 0.6, 0.13, 3.26, 17, [c("dinb", ["dinb", "L3"]), g("din", "r", ["din"]), c("vddp", "line")]))
     for column, x, side in ((0, 1.63, "l"), (1, mirror(1.63), "r")):
         bl, blb = f"bl{column}", f"blb{column}"
-        items = [c(bl, [bl]), g("pg", side, "line"), c("vdd", "line"), g("pg", side, "strap"), c(blb, [blb]),
-                 g("pg", side, "strap"), c(bl, [bl])]
+        # the line on the middle gate lies beside bl and blb alike, so its edge lifts both by the same
+        items = [c("vdd", "line"), g("pg", side, "bare"), c(bl, [bl]), g("pg", side, "line", None, True), c(blb, [blb]),
+                 g("pg", side, "strap"), c("vdd", "line")]
         legs.append(leg("p", 0.5, 0.13, x, 21, items))
-    joins.append(("pg", "L2", [22]))
+    joins.append(("pg", "rise", [24]))
     for column, first, gate, tracks, side in ((0, 29, "ysb0", ("L1", "L4"), "l"), (1, 31, "ysb1", ("R1", "R4"), "r")):
         bl, blb = f"bl{column}", f"blb{column}"
         x_outer, x_inner = (outer, inner) if column == 0 else (mirror(outer), mirror(inner))
@@ -113,13 +117,15 @@ def floor():
                                                       c("mbl", [tracks[0]])]),
                  leg("p", 0.6, 0.13, x_inner, first, [c("mblb", [tracks[1]]), g(gate, side, "none"), c(blb, [blb]),
                                                       g(gate, side, "none"), c("mblb", [tracks[1]])])]
-    wires += [("mblb", 37, ["L4", "R4", "R3"]), ("mbl", 38, ["L1", "R1", "L3"])]
+    # both mux lines cross the slice on wires of the same length
+    wires += [("mblb", 37, ["L4", "R4", "R3"], ("L1", "R1")), ("mbl", 38, ["L1", "R1", "L3"])]
     legs += [leg("p", 1.2, 0.13, 2.2, 40, [c("mbl", ["L3"]), g("iso", "l", "line"), c("sa", ["sa"])]),
              leg("p", 1.2, 0.13, mirror(2.2), 40, [c("mblb", ["R3"]), g("iso", "r", "line"), c("sab", ["sab"])])]
     wells.append((0, WIDTH, 15, 42))
 
-    # data line to the right edge, clear of the amplifier
-    wires.append(("din", 36, ["din", "redge"]))
+    # data line to the right edge, in metal3 past the mux lines so that it loads mbl and mblb alike
+    wires.append(("din", 36, ["drop", "redge"]))
+    lifts = [("din", "din", 18, "drop", 36), ("pg", "rise", 24, "L2", 43)]
 
     # amplifier tail: sense enable over the isolation line, so it fires only once the isolation is cut
     legs.append(leg("n", 2.0, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "l", "line"), N, g("sae", "l", "line"),
@@ -192,7 +198,7 @@ def floor():
     # neighbouring rows of one net meet in metal1, since their vias would sit too close; sab gets the
     # same piece of metal1 as sa, so the two nodes stay equal
     bridges = [("sa", "sa", 53, 54, 54), ("sab", "sab", 51, 52, None), ("nsab", "nsab", 69, 70, 69)]
-    return legs, ties, wells, wires, joins, bridges, stubs
+    return legs, ties, wells, wires, joins, bridges, stubs, lifts
 
 
 # pins on metal2 at the edges: net, track, edge
@@ -206,7 +212,7 @@ class Slice:
         self.cell = self.library.new_cell("sense_slice")
         self.select = []
         self.vias = {}
-        self.owned = {METAL1: [], METAL2: [], GATPOLY: []}
+        self.owned = {METAL1: [], METAL2: [], METAL3: [], GATPOLY: []}
         self.previous_gate = {}
         self.lines = {}
 
@@ -320,9 +326,9 @@ class Slice:
             self.connect(net, start - 0.05, end + 0.05, y, link)
             self.label(net, (start + end) / 2, y, "metal1")
 
-    def wire(self, net, row, tracks):
+    def wire(self, net, row, tracks, reach=()):
         y = row_y(row)
-        xs = [TRACKS[track] for track in tracks]
+        xs = [TRACKS[track] for track in list(tracks) + list(reach)]
         self.metal1(net, min(xs) - 0.145, max(xs) + 0.145, y)
         for track in tracks:
             self.via(net, track, y)
@@ -351,7 +357,7 @@ class Slice:
 
     def draw(self):
         self.labelled = set()
-        legs, ties, wells, wires, joins, bridges, stubs = floor()
+        legs, ties, wells, wires, joins, bridges, stubs, lifts = floor()
         self.viafree = set()
         for net, track, upper, lower, bare in bridges:
             x = TRACKS[track]
@@ -365,12 +371,22 @@ class Slice:
         for row, net, well, *extent in ties:
             self.tie(row, net, well, *extent)
             last = max(last, row)
-        for net, row, tracks in wires:
-            self.wire(net, row, tracks)
+        for net, row, tracks, *reach in wires:
+            self.wire(net, row, tracks, *reach)
         for net, track, rows in joins:
             self.join(net, track, rows)
         for net, row, track in stubs:
             self.connect(net, TRACKS[track], TRACKS[track], row_y(row), [track])
+
+        # metal3 between the ends of two metal2 pieces, by a via2 on each
+        for net, upper_track, upper, lower_track, lower in lifts:
+            ends = []
+            for track, row in ((upper_track, upper), (lower_track, lower)):
+                x, y = TRACKS[track], row_y(row)
+                self.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                ends.append((x, y))
+            (x, top), (_, bottom) = ends
+            self.rect(METAL3, x - 0.1, top + 0.145, x + 0.1, bottom - 0.145, net)
 
         # nwell encloses p+ diffusion by 0.31 um and an nwell tie by 0.24 um
         for x0, x1, first, end in wells:
