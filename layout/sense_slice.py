@@ -198,7 +198,11 @@ def floor():
     # neighbouring rows of one net meet in metal1, since their vias would sit too close; sab gets the
     # same piece of metal1 as sa, so the two nodes stay equal
     bridges = [("sa", "sa", 53, 54, 54), ("sab", "sab", 51, 52, None), ("nsab", "nsab", 69, 70, 69)]
-    return legs, ties, wells, wires, joins, bridges, stubs, lifts
+
+    # the inverter outputs' tracks run beside sa and sab over the same rows, though nsab has no via
+    # that far out
+    reaches = [("nsab", "nsab", 68, 71)]
+    return legs, ties, wells, wires, joins, bridges, stubs, lifts, reaches
 
 
 # pins on metal2 at the edges: net, track, edge
@@ -342,6 +346,9 @@ class Slice:
         for (track, net), ys in self.vias.items():
             x = TRACKS[track]
             top, bottom = max(ys) + 0.145, min(ys) - 0.145
+            if (track, net) in self.reaches:
+                upper, lower = self.reaches[(track, net)]
+                top, bottom = max(top, upper + 0.145), min(bottom, lower - 0.145)
             # metal2 islands need 0.144 um2
             if top - bottom < 0.72:
                 middle = (top + bottom) / 2
@@ -357,7 +364,8 @@ class Slice:
 
     def draw(self):
         self.labelled = set()
-        legs, ties, wells, wires, joins, bridges, stubs, lifts = floor()
+        legs, ties, wells, wires, joins, bridges, stubs, lifts, reaches = floor()
+        self.reaches = {(track, net): (row_y(first), row_y(last)) for track, net, first, last in reaches}
         self.viafree = set()
         for net, track, upper, lower, bare in bridges:
             x = TRACKS[track]
