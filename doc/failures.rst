@@ -141,4 +141,4 @@ The output latch was written by one inverter on each amplifier node, so during r
 Precharge track between the amplifier nodes
 -------------------------------------------
 
-In the first drawing of the two-column slice the precharge gate reached the amplifier's own precharge devices on a metal2 track in the middle of the slice, between the sa and sab tracks, and the extraction gave each amplifier node 3.0 fF to precharge, half of its wire. The precharge now comes down a track at each edge of the amplifier and crosses once, on a wire under the isolation pair where it runs beside sa and sab alike. The nodes came to 5.84 and 5.75 fF.
+In the first drawing of the two-column slice the precharge gate reached the amplifier's own precharge devices on a metal2 track in the middle of the slice, between the sa and sab tracks, and the extraction gave each amplifier node 3.0 fF to precharge, half of its wire. The precharge now comes down a track at each edge of the amplifier and crosses once, on a wire under the isolation pair that runs beside sa and sab alike, and the nodes came to 5.84 and 5.75 fF.

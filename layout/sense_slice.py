@@ -118,14 +118,14 @@ def floor():
                  leg("p", 0.6, 0.13, x_inner, first, [c("mblb", [tracks[1]]), g(gate, side, "none"), c(blb, [blb]),
                                                       g(gate, side, "none"), c("mblb", [tracks[1]])])]
     # both mux lines cross the slice on wires of the same length
-    wires += [("mblb", 37, ["L4", "R4", "R3"], ("L1", "R1")), ("mbl", 38, ["L1", "R1", "L3"])]
+    wires += [("mblb", 36, ["L4", "R3"], ("L1", "R1")), ("mbl", 38, ["L1", "R1", "L3"])]
     legs += [leg("p", 1.2, 0.13, 2.2, 40, [c("mbl", ["L3"]), g("iso", "l", "line"), c("sa", ["sa"])]),
              leg("p", 1.2, 0.13, mirror(2.2), 40, [c("mblb", ["R3"]), g("iso", "r", "line"), c("sab", ["sab"])])]
     wells.append((0, WIDTH, 15, 42))
 
     # data line to the right edge, in metal3 past the mux lines so that it loads mbl and mblb alike
-    wires.append(("din", 36, ["drop", "redge"]))
-    lifts = [("din", "din", 18, "drop", 36), ("pg", "rise", 24, "L2", 43)]
+    wires.append(("din", 39, ["drop", "redge"]))
+    lifts = [("din", "din", 18, "drop", 39), ("pg", "rise", 24, "L2", 44)]
 
     # amplifier tail: sense enable over the isolation line, so it fires only once the isolation is cut
     legs.append(leg("n", 2.0, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "l", "line"), N, g("sae", "l", "line"),
@@ -157,7 +157,7 @@ def floor():
         pad = "r" if side == "l" else "l"
         legs.append(leg("p", 0.4, 0.13, px, first, [c("vddp", [supply_track]), g("pg", pad, [gate_track]),
                                                     c(own, [own]), g("pg", pad, "strap"), c(other, [other])]))
-    wires.append(("pg", 43, ["L2", "R2"]))
+    wires.append(("pg", 44, ["L2", "R2"]))
     stubs = []
 
     # output latch's write gates: own node low and the other node's inverter low
@@ -197,7 +197,8 @@ def floor():
 
     # neighbouring rows of one net meet in metal1, since their vias would sit too close; sab gets the
     # same piece of metal1 as sa, so the two nodes stay equal
-    bridges = [("sa", "sa", 53, 54, 54), ("sab", "sab", 51, 52, None), ("nsab", "nsab", 69, 70, 69)]
+    bridges = [("sa", "sa", 53, 54, 54), ("sab", "sab", 51, 52, None), ("nsab", "nsab", 69, 70, 69),
+               ("mblb", "R4", 35, 36, None)]
 
     # the inverter outputs' tracks run beside sa and sab over the same rows, though nsab has no via
     # that far out
