@@ -47,7 +47,7 @@ for name, x in list(TRACKS.items()):
     elif name in ("nmos", "pmos"):
         TRACKS[name + "_r"] = mirror(x)
 TRACKS.update({"dout": 0.41, "din": TRACKS["R2"], "dinb": TRACKS["L2"], "redge": mirror(0.21), "drop": TRACKS["R2"],
-               "rise": TRACKS["L2"]})
+               "rise": TRACKS["L2"], "right": TRACKS["R2"]})
 
 
 def row_y(row):
@@ -125,12 +125,14 @@ def floor():
 
     # data line to the right edge, in metal3 past the mux lines so that it loads mbl and mblb alike
     wires.append(("din", 39, ["drop", "redge"]))
-    lifts = [("din", "din", 18, "drop", 39), ("pg", "rise", 24, "L2", 44)]
+    lifts = [("din", "din", 18, "drop", 39)]
+    routes = [("pg", [("rise", 24), ("rise", 59), None, ("rise", 44), ("right", 44), ("right", 61)],
+               [("rise", 24), ("L2", 59), ("R2", 61)])]
 
     # amplifier tail: sense enable over the isolation line, so it fires only once the isolation is cut
-    legs.append(leg("n", 2.0, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "l", "line"), N, g("sae", "l", "line"),
+    legs.append(leg("n", 1.5, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "l", ["L1"]), N, g("sae", "l", "line"),
                                                c("tail", ["nmos", "nmos_r"])]))
-    joins.append(("iso", "L1", [41, 46]))
+    joins.append(("iso", "L1", [41]))
 
     # cross-coupled pairs in common centroid: pmos in a vddp stripe at each edge, nmos beside it on the
     # substrate, one gate across both. The right half is the left mirrored, with sa and sab exchanged,
@@ -148,16 +150,15 @@ def floor():
                                                  g(own, pad, [own]), c(other, [other])])]
     ties += [(49, "vddp", "n", 0.3, 1.15, ["pmos"]), (49, "vddp", "n", mirror(1.15), mirror(0.3), ["pmos_r"])]
 
-    # amplifier precharge, and the equaliser in two halves; precharge reaches them on tracks at the edges
-    # and one wire under the isolation pair, where it runs beside sa and sab alike
+    # amplifier precharge, and the equaliser in two halves; precharge reaches them in metal3 from the
+    # precharge line, down each edge of the amplifier and once across under the isolation pair
     for side, first in (("l", 58), ("r", 60)):
         own, other = ("sa", "sab") if side == "l" else ("sab", "sa")
         px = 0.75 if side == "l" else mirror(0.75)
         supply_track, gate_track = ("pmos", "L2") if side == "l" else ("pmos_r", "R2")
         pad = "r" if side == "l" else "l"
-        legs.append(leg("p", 0.4, 0.13, px, first, [c("vddp", [supply_track]), g("pg", pad, [gate_track]),
-                                                    c(own, [own]), g("pg", pad, "strap"), c(other, [other])]))
-    wires.append(("pg", 44, ["L2", "R2"]))
+        legs.append(leg("p", 0.15, 0.13, px, first, [c("vddp", [supply_track]), g("pg", pad, [gate_track]),
+                                                     c(own, [own]), g("pg", pad, "strap"), c(other, [other])]))
     stubs = []
 
     # output latch's write gates: own node low and the other node's inverter low
@@ -203,7 +204,7 @@ def floor():
     # the inverter outputs' tracks run beside sa and sab over the same rows, though nsab has no via
     # that far out
     reaches = [("nsab", "nsab", 68, 71)]
-    return legs, ties, wells, wires, joins, bridges, stubs, lifts, reaches
+    return legs, ties, wells, wires, joins, bridges, stubs, lifts, reaches, routes
 
 
 # pins on metal2 at the edges: net, track, edge
@@ -365,7 +366,7 @@ class Slice:
 
     def draw(self):
         self.labelled = set()
-        legs, ties, wells, wires, joins, bridges, stubs, lifts, reaches = floor()
+        legs, ties, wells, wires, joins, bridges, stubs, lifts, reaches, routes = floor()
         self.reaches = {(track, net): (row_y(first), row_y(last)) for track, net, first, last in reaches}
         self.viafree = set()
         for net, track, upper, lower, bare in bridges:
@@ -386,6 +387,20 @@ class Slice:
             self.join(net, track, rows)
         for net, row, track in stubs:
             self.connect(net, TRACKS[track], TRACKS[track], row_y(row), [track])
+
+        # metal3 paths, a list of points with None between separate runs, and a via2 down to metal2 at
+        # each named point
+        for net, points, drops in routes:
+            for start, end in zip(points, points[1:]):
+                if start is None or end is None:
+                    continue
+                (xa, ya), (xb, yb) = ((TRACKS[track], row_y(row)) for track, row in (start, end))
+                along, across = (0.145, 0.1) if xa == xb else (0.1, 0.145)
+                self.rect(METAL3, min(xa, xb) - across, min(ya, yb) - along, max(xa, xb) + across,
+                          max(ya, yb) + along, net)
+            for track, row in drops:
+                x, y = TRACKS[track], row_y(row)
+                self.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
         # metal3 between the ends of two metal2 pieces, by a via2 on each
         for net, upper_track, upper, lower_track, lower in lifts:

@@ -20,7 +20,7 @@ xm1d blb1 ysb1 mblb vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * write driver
 xwin dinb din vss vss sg13_lv_nmos w=0.3u l=0.13u
-xwip dinb din vddp vdd sg13_lv_pmos w=0.6u l=0.13u         $ drawn in the vdd well beside the write driver, its junctions reverse-biased in sleep
+xwip dinb din vddp vdd sg13_lv_pmos w=0.6u l=0.13u         $ drawn in the vdd well below the write driver, its junctions reverse-biased in sleep
 xw1 mbl wen wx1 vss sg13_lv_nmos w=1.2u l=0.13u           $ pulls 27 fF through the mux in 0.15 ns at sf_cold
 xw2 wx1 dinb vss vss sg13_lv_nmos w=1.2u l=0.13u
 xw3 mblb wen wx2 vss sg13_lv_nmos w=1.2u l=0.13u
@@ -33,9 +33,9 @@ xs2 mblb iso sab vdd sg13_lv_pmos w=1.2u l=0.13u
 * amplifier precharge and equalise
 * they pull to vddp, since a pull to vdd would forward-bias the amplifier's pmos drains into the
 * collapsed vddp well in sleep
-xr1 sa pg vddp vddp sg13_lv_pmos w=0.4u l=0.13u           $ a node read low back to vddp well inside the high phase
-xr2 sab pg vddp vddp sg13_lv_pmos w=0.4u l=0.13u
-xr3 sa pg sab vddp sg13_lv_pmos w=0.8u l=0.13u            $ drawn as two halves, one beside each node
+xr1 sa pg vddp vddp sg13_lv_pmos w=0.15u l=0.13u          $ least width, a node read low back to vddp in 0.6 ns of the high phase
+xr2 sab pg vddp vddp sg13_lv_pmos w=0.15u l=0.13u
+xr3 sa pg sab vddp sg13_lv_pmos w=0.3u l=0.13u            $ drawn as two halves, one beside each node
 
 * sense amplifier
 * input pair of 0.4 um2 each, 6.2 mV threshold sigma a device, so 8.7 mV for the pair's difference
@@ -44,8 +44,8 @@ xa1 sa sab tail vss sg13_lv_nmos w=1.6u l=0.25u
 xa2 sab sa tail vss sg13_lv_nmos w=1.6u l=0.25u
 xa3 sa sab vddp vddp sg13_lv_pmos w=0.8u l=0.25u
 xa4 sab sa vddp vddp sg13_lv_pmos w=0.8u l=0.25u
-xa5 tail sae tx vss sg13_lv_nmos w=2u l=0.13u
-xa6 tx iso vss vss sg13_lv_nmos w=2u l=0.13u             $ fires only once the isolation is cut, so no bitline is pulled in regeneration
+xa5 tail sae tx vss sg13_lv_nmos w=1.5u l=0.13u           $ with xa6, sense enable to DOUT 0.85 ns at ss_cold, narrow for the read energy
+xa6 tx iso vss vss sg13_lv_nmos w=1.5u l=0.13u             $ fires only once the isolation is cut, so no bitline is pulled in regeneration
 
 * output latch
 * each side is written only by a resolved amplifier, its own node below the nor's trip point and the
