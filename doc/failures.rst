@@ -146,4 +146,4 @@ In the first drawing of the two-column slice the precharge gate reached the ampl
 Read energy past its limit
 --------------------------
 
-With the repaired sense path and the first two-column drawing the read energy at tt came to 2.060 pJ against the 2 pJ limit. The isolation line had grown from about 24 to 85 fF (wider isolation devices, the eight gated tails and a second full-width line), and the precharge line carried the amplifier's own precharge devices at 0.4 and 0.8 um and 8.2 fF of wire a slice; both switch in every read. The amplifier precharge is now of the least width (it still restores a node read low within 0.6 ns of the high phase), the tails are 1.5 um, the precharge reaches the amplifier in metal3, the tail's isolation gate takes the isolation track rather than a line of its own, and the isolation driver is smaller. The read energy came to 1.975 pJ before the last two of these.
+With the repaired sense path and the first two-column drawing the read energy at tt came to 2.060 pJ against the 2 pJ limit. The isolation line had grown from about 24 to 85 fF (wider isolation devices, the eight gated tails and a second full-width line), and the precharge line carried the amplifier's own precharge devices at 0.4 and 0.8 um and 8.2 fF of wire a slice; both switch in every read. The amplifier precharge is now of the least width (it still restores a node read low within 0.6 ns of the high phase), the precharge reaches the amplifier in metal3, the tail's isolation gate takes the isolation track rather than a line of its own, and the isolation driver is smaller.

@@ -130,7 +130,7 @@ def floor():
                [("rise", 24), ("L2", 59), ("R2", 61)])]
 
     # amplifier tail: sense enable over the isolation line, so it fires only once the isolation is cut
-    legs.append(leg("n", 1.5, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "l", ["L1"]), N, g("sae", "l", "line"),
+    legs.append(leg("n", 2.0, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "l", ["L1"]), N, g("sae", "l", "line"),
                                                c("tail", ["nmos", "nmos_r"])]))
     joins.append(("iso", "L1", [41]))
 

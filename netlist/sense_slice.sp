@@ -44,8 +44,8 @@ xa1 sa sab tail vss sg13_lv_nmos w=1.6u l=0.25u
 xa2 sab sa tail vss sg13_lv_nmos w=1.6u l=0.25u
 xa3 sa sab vddp vddp sg13_lv_pmos w=0.8u l=0.25u
 xa4 sab sa vddp vddp sg13_lv_pmos w=0.8u l=0.25u
-xa5 tail sae tx vss sg13_lv_nmos w=1.5u l=0.13u           $ with xa6, sense enable to DOUT 0.85 ns at ss_cold, narrow for the read energy
-xa6 tx iso vss vss sg13_lv_nmos w=1.5u l=0.13u             $ fires only once the isolation is cut, so no bitline is pulled in regeneration
+xa5 tail sae tx vss sg13_lv_nmos w=2u l=0.13u
+xa6 tx iso vss vss sg13_lv_nmos w=2u l=0.13u             $ fires only once the isolation is cut, so no bitline is pulled in regeneration
 
 * output latch
 * each side is written only by a resolved amplifier, its own node below the nor's trip point and the

@@ -45,12 +45,12 @@ xw1n ipn preb iw1 vss sg13_lv_nmos w=0.9u l=0.13u
 xw2n iw1 forceb vss vss sg13_lv_nmos w=0.9u l=0.13u
 xw1p ipn preb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xw2p ipn forceb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi1 ix1 sae vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xi1 ix1 sae vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xi2 ix2 renb ix1 vdd sg13_lv_pmos w=1.5u l=0.13u
 xi3 isn ipn ix2 vdd sg13_lv_pmos w=1.5u l=0.13u
-xi4 isn sae vss vss sg13_lv_nmos w=1u l=0.13u               $ cuts by itself where renb is held open
+xi4 isn sae vss vss sg13_lv_nmos w=1.5u l=0.13u             $ cuts by itself where renb is held open
 xi5 isn renb vss vss sg13_lv_nmos w=1.5u l=0.13u            $ the cut, renb rises with sense enable
 xi6 isn ipn vss vss sg13_lv_nmos w=0.6u l=0.13u
 xi7 iso isn vss vss sg13_lv_nmos w=1.5u l=0.13u            $ opens by the time the word line rises
-xi8 iso isn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2          $ 16 isolation gates, 8 amplifier tails and wire, about 65 fF
+xi8 iso isn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2          $ 16 isolation gates, 8 amplifier tails and wire, about 70 fF
 .ends slice_drive
