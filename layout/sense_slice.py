@@ -129,10 +129,11 @@ def floor():
     routes = [("pg", [("rise", 24), ("rise", 59), None, ("rise", 44), ("right", 44), ("right", 61)],
                [("rise", 24), ("L2", 59), ("R2", 61)])]
 
-    # amplifier tail: sense enable over the isolation line, so it fires only once the isolation is cut
-    legs.append(leg("n", 2.0, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "l", ["L1"]), N, g("sae", "l", "line"),
+    # amplifier tail: sense enable over the isolation line, so it fires only once the isolation is cut.
+    # Its isolation gate takes the line from tracks at both edges, so that its edge kicks sa and sab alike
+    legs.append(leg("n", 2.0, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "b", ["L1", "R1"]), N, g("sae", "l", "line"),
                                                c("tail", ["nmos", "nmos_r"])]))
-    joins.append(("iso", "L1", [41]))
+    joins += [("iso", "L1", [41]), ("iso", "R1", [41])]
 
     # cross-coupled pairs in common centroid: pmos in a vddp stripe at each edge, nmos beside it on the
     # substrate, one gate across both. The right half is the left mirrored, with sa and sab exchanged,
@@ -295,6 +296,13 @@ class Slice:
             elif item[0] == "g":
                 _, net, side, link, span, strapped = item
                 half = length / 2
+                if side == "b":
+                    # a pad at each end, the first track wired from the left one and the second from the right
+                    self.rect(GATPOLY, x0 - 0.5, y - length / 2, x1 + 0.5, y + length / 2, net)
+                    for end, track in (((x0 - 0.5, x0 - 0.2), link[0]), ((x1 + 0.2, x1 + 0.5), link[1])):
+                        centre = self.gate_pad(end, y, net)
+                        self.connect(net, centre - 0.13, centre + 0.13, y, [track])
+                    continue
                 if side == "l":
                     poly = [x0 - 0.5, x1 + 0.18]
                     pad, strap = (x0 - 0.5, x0 - 0.2), (x0 - 0.5, x0 - 0.37)
