@@ -164,3 +164,13 @@ Read word line closed before it was up on the drawn array
 ---------------------------------------------------------
 
 With the extracted array in place of the estimated one, a row's word line carries 16.1 fF of wire against the 4.5 fF estimated, 27.8 fF in all, and rises in about 166 ps at ss_cold instead of 100 ps. The replica, trimmed on the estimated row so that a read word line stayed open 0.2 ns, then closed it 172 ps after its 50% point at only 0.94 V, and the split at SAE fell to 42 mV at ss_cold (access bench, 113 mV before). The replica now carries the extracted row's wire, its pull-down stack is a row's 0.9 um instead of the trimmed 1.6 um, so the read word line stays open about 0.29 ns and reaches full level, and the sense enable nand is 1.5 um instead of 1 um so SAE still rises about 55 ps after the word line closes. The split at SAE is 170 mV at ss_cold and the access 1.618 ns (access bench on the repaired schematic slices and the extracted array). The word-line driver stays at 2 um until the decoder is drawn, since the rule's 3.5 um on the drawn row slows the row gate by as much as it speeds the word line.
+
+Precharge track between the amplifier nodes
+-------------------------------------------
+
+In the first drawing of the two-column slice the precharge gate reached the amplifier's own precharge devices on a metal2 track in the middle of the slice, between the sa and sab tracks, and the extraction gave each amplifier node 3.0 fF to precharge, half of its wire. The precharge now comes down a track at each edge of the amplifier and crosses once, on a wire under the isolation pair that runs beside sa and sab alike, and the nodes came to 5.84 and 5.75 fF.
+
+Read energy past its limit
+--------------------------
+
+With the repaired sense path and the first two-column drawing the read energy at tt came to 2.060 pJ against the 2 pJ limit. The isolation line had grown from about 24 to 85 fF (wider isolation devices, the eight gated tails and a second full-width line), and the precharge line carried the amplifier's own precharge devices at 0.4 and 0.8 um and 8.2 fF of wire a slice; both switch in every read. The amplifier precharge is now of the least width (it still restores a node read low within 0.6 ns of the high phase), the precharge reaches the amplifier in metal3, the tail's isolation gate takes the isolation track rather than a line of its own, and the isolation driver is smaller.
