@@ -60,8 +60,8 @@ ACCESS = Part("bitcell.sp", "xaxl", NMOS, 0.2)
 TAIL = Part("sense_slice.sp", "xa5", NMOS, 2.0)
 SENSE_PAIR = Part("sense_slice.sp", "xa1", NMOS, 1.6, 0.25)
 SAE_GATES = (
-    Part("slice_drive.sp", "xi1", PMOS, 2.0),
-    Part("slice_drive.sp", "xi4", NMOS, 1.0),
+    Part("slice_drive.sp", "xi1", PMOS, 1.2),
+    Part("slice_drive.sp", "xi4", NMOS, 1.5),
     Part("slice_drive.sp", "xlan", NMOS, 1.5),
     Part("slice_drive.sp", "xlap", PMOS, 0.8),
 )
