@@ -57,7 +57,7 @@ class Carried:
 
 # devices that only load the stages sized here
 ACCESS = Part("bitcell.sp", "xaxl", NMOS, 0.2)
-TAIL = Part("sense_slice.sp", "xa5", NMOS, 2.0)
+TAIL = Part("sense_slice.sp", "xa5", NMOS, 1.5)
 SENSE_PAIR = Part("sense_slice.sp", "xa1", NMOS, 1.6, 0.25)
 SAE_GATES = (
     Part("slice_drive.sp", "xi1", PMOS, 1.2),
@@ -94,6 +94,7 @@ FIXED_PARTS = (ACCESS, TAIL, REPLICA_PULL_DOWN) + SAE_GATES + WRITE_ENABLE_GATES
 
 # measured trims, carried as they are
 TRIMMED = {
+    "xrwa": Carried(1.0, "trimmed from the row's 0.9 um so the read energy stays within its limit"),
     "xrlp": Carried(0.9, "trimmed so rwlen rises 15 ps before wlen at ss_cold"),
     "xwnp3": Carried(0.65, "trimmed so a write word line keeps its former end"),
 }
@@ -478,12 +479,12 @@ def size(tables):
     sizing.add("xrwp", inverter_stage(tables, "rwl rise (xrwp)", rwl, replica_up, PMOS, "rise", "as xg"))
 
     rwlb = replica_up * cp + replica_down * cn + read_off * cp + enable_stack * cn
-    replica_stack = stack
+    replica_stack = carried(sizing, "xrwa", None)
     replica_release = UNTIMED["xrwd"].width_um
     sizing.assign("control.sp", ["xrwa", "xrwb", "xrwc"], replica_stack)
     sizing.assign("control.sp", ["xrwd", "xrwe"], replica_release)
     sizing.add("xrwa", inverter_stage(tables, "rwlb fall (xrwa..xrwc)", rwlb, replica_stack, NMOS, "fall",
-                                      "as a row", ROW_GATE_STACK))
+                                      "trimmed", ROW_GATE_STACK))
 
     # replica enable
     rwlen = replica_stack * cn + replica_release * cp

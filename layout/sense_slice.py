@@ -113,9 +113,9 @@ def floor():
         span = x_inner + 0.48 if side == "l" else x_inner - 0.48
         first_gate = g(gate, side, "line", span) if column == 0 else g(gate, side, "bare", span)
         second_gate = g(gate, side, "strap", span) if column == 0 else g(gate, side, "line", span, True)
-        legs += [leg("p", 0.6, 0.13, x_outer, first, [c("mbl", [tracks[0]]), first_gate, c(bl, [bl]), second_gate,
+        legs += [leg("p", 0.5, 0.13, x_outer, first, [c("mbl", [tracks[0]]), first_gate, c(bl, [bl]), second_gate,
                                                       c("mbl", [tracks[0]])]),
-                 leg("p", 0.6, 0.13, x_inner, first, [c("mblb", [tracks[1]]), g(gate, side, "none"), c(blb, [blb]),
+                 leg("p", 0.5, 0.13, x_inner, first, [c("mblb", [tracks[1]]), g(gate, side, "none"), c(blb, [blb]),
                                                       g(gate, side, "none"), c("mblb", [tracks[1]])])]
     # both mux lines cross the slice on wires of the same length
     wires += [("mblb", 36, ["L4", "R3"], ("L1", "R1")), ("mbl", 38, ["L1", "R1", "L3"])]
@@ -131,7 +131,7 @@ def floor():
 
     # amplifier tail: sense enable over the isolation line, so it fires only once the isolation is cut.
     # Its isolation gate takes the line from tracks at both edges, so that its edge kicks sa and sab alike
-    legs.append(leg("n", 2.0, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "b", ["L1", "R1"]), N, g("sae", "l", "line"),
+    legs.append(leg("n", 1.5, 0.13, 3.26, 45, [c("vss", "line"), g("iso", "b", ["L1", "R1"]), N, g("sae", "l", "line"),
                                                c("tail", ["nmos", "nmos_r"])]))
     joins += [("iso", "L1", [41]), ("iso", "R1", [41])]
 

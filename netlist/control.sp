@@ -55,9 +55,9 @@ xrln rwlen rwlenb vss vss sg13_lv_nmos w=0.6u l=0.13u
 * a read's word line closes four gates after rwlb falls, so rwlb sets how far the bitlines swing
 xrdn rd weq vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrdp rd weq vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xrwa rwlb rwlen rw1 vss sg13_lv_nmos w=0.9u l=0.13u         $ three in series at the row's width, so its fall lags the row gate by the 18.0 fF of off and driver gates on rwlb and the read word line stays open about 0.3 ns at ss_cold
-xrwb rw1 rd rw2 vss sg13_lv_nmos w=0.9u l=0.13u             $ fires in reads only
-xrwc rw2 vddp vss vss sg13_lv_nmos w=0.9u l=0.13u
+xrwa rwlb rwlen rw1 vss sg13_lv_nmos w=1.0u l=0.13u         $ three in series as in a row, trimmed from the row's 0.9 um so the read word line stays open about 0.28 ns at ss_cold and the read energy stays within its limit
+xrwb rw1 rd rw2 vss sg13_lv_nmos w=1.0u l=0.13u             $ fires in reads only
+xrwc rw2 vddp vss vss sg13_lv_nmos w=1.0u l=0.13u
 xrwd rwlb rwlen vddp vddp sg13_lv_pmos w=0.6u l=0.13u       $ release at the reset is not timed
 xrwe rwlb rd vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xrwp rwl rwlb vddp vddp sg13_lv_pmos w=2u l=0.13u           $ same driver as a row, FO6.9 into 32.8 fF with the sense and reset gates, tplh 195 ps at ss_cold by the inverter table

@@ -10,13 +10,13 @@ xp1e bl1 pg blb1 vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * column mux
 xm0a bl0 ys0 mbl vss sg13_lv_nmos w=0.6u l=0.13u          $ nmos half carries the write
-xm0b bl0 ysb0 mbl vdd sg13_lv_pmos w=1.2u l=0.13u         $ pmos half carries the read near vdd, sized so the amplifier nodes follow the bitlines
+xm0b bl0 ysb0 mbl vdd sg13_lv_pmos w=1u l=0.13u         $ pmos half carries the read near vdd, sized so the amplifier nodes follow the bitlines
 xm0c blb0 ys0 mblb vss sg13_lv_nmos w=0.6u l=0.13u
-xm0d blb0 ysb0 mblb vdd sg13_lv_pmos w=1.2u l=0.13u
+xm0d blb0 ysb0 mblb vdd sg13_lv_pmos w=1u l=0.13u
 xm1a bl1 ys1 mbl vss sg13_lv_nmos w=0.6u l=0.13u
-xm1b bl1 ysb1 mbl vdd sg13_lv_pmos w=1.2u l=0.13u
+xm1b bl1 ysb1 mbl vdd sg13_lv_pmos w=1u l=0.13u
 xm1c blb1 ys1 mblb vss sg13_lv_nmos w=0.6u l=0.13u
-xm1d blb1 ysb1 mblb vdd sg13_lv_pmos w=1.2u l=0.13u
+xm1d blb1 ysb1 mblb vdd sg13_lv_pmos w=1u l=0.13u
 
 * write driver
 xwin dinb din vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -44,8 +44,8 @@ xa1 sa sab tail vss sg13_lv_nmos w=1.6u l=0.25u
 xa2 sab sa tail vss sg13_lv_nmos w=1.6u l=0.25u
 xa3 sa sab vddp vddp sg13_lv_pmos w=0.8u l=0.25u
 xa4 sab sa vddp vddp sg13_lv_pmos w=0.8u l=0.25u
-xa5 tail sae tx vss sg13_lv_nmos w=2u l=0.13u
-xa6 tx iso vss vss sg13_lv_nmos w=2u l=0.13u             $ fires only once the isolation is cut, so no bitline is pulled in regeneration
+xa5 tail sae tx vss sg13_lv_nmos w=1.5u l=0.13u           $ narrow for the read energy, with xa6 about 0.85 ns from sense enable to DOUT at ss_cold
+xa6 tx iso vss vss sg13_lv_nmos w=1.5u l=0.13u             $ fires only once the isolation is cut, so no bitline is pulled in regeneration
 
 * output latch
 * each side is written only by a resolved amplifier, its own node below the nor's trip point and the
