@@ -17,11 +17,11 @@ layout:
 	$(PYTHON) layout/bitcell.py build/gds/bitcell.gds
 	$(PYTHON) layout/array.py build/gds/array.gds
 
-# the committed plots of the slice, the array's lower left corner, and one column pair from the cells to
+# the committed plots of the slice, four cells by two rows of the array, and one column pair from the cells to
 # DOUT with the slice placed under the array, drawn from their GDS
 layout_plot: layout
 	$(PYTHON) layout/plot.py build/gds/sense_slice.gds doc/sense_slice.png
-	$(PYTHON) layout/plot.py build/gds/array.gds doc/array.png -0.6,-0.6,13.64,7.2
+	$(PYTHON) layout/plot.py build/gds/array.gds doc/array.png -0.3,-0.3,13.34,3.6
 	$(PYTHON) layout/plot.py build/gds/array.gds doc/column.png -0.3,-41.5,6.82,28.4 --under build/gds/sense_slice.gds
 
 tables:

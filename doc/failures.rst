@@ -174,3 +174,8 @@ Read energy past its limit
 --------------------------
 
 With the repaired sense path and the first two-column drawing the read energy at tt came to 2.060 pJ against the 2 pJ limit. The isolation line had grown from about 24 to 85 fF (wider isolation devices, the eight gated tails and a second full-width line), and the precharge line carried the amplifier's own precharge devices at 0.4 and 0.8 um and 8.2 fF of wire a slice; both switch in every read. The amplifier precharge is now of the least width (it still restores a node read low within 0.6 ns of the high phase), the precharge reaches the amplifier in metal3, the tail's isolation gate takes the isolation track rather than a line of its own, and the isolation driver is smaller.
+
+Read energy past its limit with the drawn column
+------------------------------------------------
+
+With the drawn array and the redrawn slice in place the energy bench gave 2.037 pJ at tt against the limit of 2 pJ. A run of the energy parts on the same netlists with schematic slices gave 1.779 pJ, so about 0.26 pJ comes from the slice's drawn wire: the precharge line alone carries 5.55 fF of wire a slice and the isolation line 3.18 fF, both switching every read, and the amplifier nodes 5.65 fF each against the 3 fF budget. The periphery's own share is large too (control 0.476 pJ, slice drive 0.346 pJ). The amplifier tails went back to 1.5 um, the mux's PMOS halves to 1.0 um and the replica's stack was trimmed to 1.0 um, which shortens the read word line by about 20 ps at ss_cold: 1.999 pJ, with the amplifier nodes still holding at least 66.9 mV on the weakest of 20 samples at ss_cold. The window alone moves the energy by about 0.01 pJ a tenth of a micron of the replica stack (2.037, 2.024 and 2.005 pJ at 0.9, 1.0 and 1.2 um). The margin is thin, and the slice's line wire is where the next saving lies.

@@ -140,31 +140,67 @@ Run 2 cost 574 CPU minutes. What was done since: no more ngspice runs than cores
 
 Only the cost stands in `signoff/pending`, which CI prints.
 
-## Sense slice layout
+## Layout
 
-The sense slice is drawn by `layout/sense_slice.py`, a gdstk script that writes `build/gds/sense_slice.gds` (never committed). It is 3.8 um wide, the pitch of two 1.9 um columns that the array's wire estimates assume, and 72.6 um tall: 275.9 um2 from the sign-off's sense_slice.area_um2. `doc/sense_slice.png` is drawn from the GDS by `layout/plot.py`, on its side with the bitline end on the left.
+The column is drawn at one pitch, from the cell to DOUT. The bitcell sets the column pitch, 3.26 um, and the row pitch, 1.65 um (5.38 um2 a cell). The array and the sense slice are drawn by short gdstk scripts in `layout/` that write `build/gds/` (never committed), and `layout/plot.py` draws the PNGs from the GDS.
 
-![sense slice](doc/sense_slice.png)
+| Block | Script | Size | Area | Budget |
+|---|---|---|---|---|
+| bitcell | `layout/bitcell.py` | 3.26 by 1.65 um | 5.38 um2 | 6 um2 |
+| array, 16 by 16 cells and a tie row | `layout/array.py` | 52.2 by 27.7 um | AREA_ARRAY um2 | 1,550 um2 |
+| sense slice, two columns | `layout/sense_slice.py` | 6.52 by 41.2 um | 268.6 um2 (2,149 um2 for eight) | 2,200 um2 for eight |
 
-Each device is a column of diffusion with its gates across it, and the columns follow the signal from the bitlines at the top to DOUT at the bottom: precharge and equalise, the PMOS and NMOS halves of the mux, the write driver, the isolation pair, the amplifier's NMOS pair and tail, its PMOS pair, the output latch's inverters and write stacks, and the keepers and DOUT driver. The isolation pair is the one place where two legs stand side by side. Rows are on a 0.4 um pitch, alternating contact and gate rows, and metal1 runs along the rows. Metal2 carries nine vertical tracks at the least metal2 pitch of 0.42 um. The NMOS bands each have a substrate tie row and the NWell bands a well tie row: NWell on VDD for precharge, mux and isolation and again for the keepers and driver, and NWell on VDDP for the amplifier's PMOS pair, its inverters and the data inverter.
+The areas are the sign-off's CELL.area_um2 figures of run 8. The rest of the macro (row decoder, control, registers, slice drive and sleep controller) is not drawn yet, and its area is estimated in the datasheet.
 
-| Port | Layer | Place |
-|---|---|---|
-| bl0, bl1, blb0, blb1 | metal2 | top edge |
-| din, dout | metal2 | bottom edge |
-| pg, ys0, ysb0, ys1, ysb1, iso, le, sae, wen | metal1 | a line across the slice, which joins the next slice's |
-| vdd, vddp, vss | metal1 | rails across the slice, each piece labelled; the level above joins the pieces |
+![one column pair from the cells to DOUT](doc/column.png)
+
+`doc/column.png` shows one column pair, the array's first two columns above its slice, laid on its side with the top of the array on the left. The slice is drawn under the array with its bitline pins at the array's bitline tracks; the two are not yet placed together by a script, which comes with the core.
+
+### Bitcell and array
+
+The cell is a 6T cell in the kit's logic rules with the sizes of `netlist/bitcell.sp`: pull-downs 0.55 um, access devices 0.2 um and pull-ups 0.15 um, all at 0.13 um. The NMOS of each side sit at the cell's left and right edges and the two pull-ups in an NWell strip in the middle. Cells are mirrored in both directions, so neighbours share the bitline, VDD and VSS contacts and the word-line contact. The bitlines run in metal2 at 0.41 and 2.85 um from the cell's edge, and the word line is strapped in metal3 along the middle of each row, with a contact stack to its poly on every cell boundary.
+
+`layout/array.py` places 16 by 16 cells, rows and columns mirrored, with a tie row of substrate and well ties between rows 7 and 8 that also carries the VDD and VSS rails in metal3. The farthest N+ diffusion lies 13.86 um from a substrate tie (LU.b allows 20 um). Rows 8 to 15 therefore sit 1.32 um higher than the row pitch alone, which the row decoder's drawing must follow. Word lines leave at the left edge in metal3 and bitlines at the bottom edge in metal2.
+
+The extraction gives each word line 16.1 fF of wire beside its 32 access gates (17.3 fF for rows 7 and 8 beside the tie row), of which 7.2 fF couples to the bitlines, and each bitline 11.6 to 12.2 fF of wire beside its 16 access drains. The estimates of the first plan were 4.5 and 6 fF. The replica word line in the control carries the drawn row's 16.1 fF.
+
+`signoff/array.toml` (kind analog) signs the array off on its own: the kit's DRC, netgen LVS against `netlist/array.sp` (typed out by `netlist/gen_array.py`, now without wire estimates), extraction, and the row array_split at tt, ss_cold and ff_hot. Its bench, `benches/array_split.sp`, drives the extracted array's row 15 through the word-line driver's devices of `netlist/row_decoder.sp` and loads the far column pair with the schematic sense slice, the other rows storing the opposite data, and takes the bitline split 0.3 ns after the word line's near end crosses half the supply. The project's rule script runs on the array as on the slice.
+
+| Row (array) | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| array_split | at least 120 mV | ARRAY_SPLIT | ss_cold | run 8 |
+| lu_b (own row) | 0 violations | 0 | the same layout at each corner | run 8 |
+| wide_metal_space (own row) | 0 violations | 0 | the same layout at each corner | run 8 |
+
+In `signoff/caybank.toml` the array has its layout with parasitics "c", so every macro bench and the column decks of the split, write and model benches simulate the extracted array. The bitcell stays listed with its schematic alone for read_snm, which the specification judges on the schematic. The extracted array is flat, so a command bench names a cell's storage node xr15c0_q rather than xr15c0.q (`caybank.deck.storage` reads which one the netlist holds).
+
+### Sense slice
+
+The slice is two columns wide and SLICE_HEIGHT um tall. Its bitline pins sit at the array's bitline tracks on the top edge, so it abuts the array. The devices follow the signal down the slice: precharge and equalise, the mux, the write driver, the isolation pair, the amplifier's own precharge, the amplifier and its tail, the output latch and the DOUT driver.
 
 Matching and symmetry:
 
-- The amplifier's NMOS pair has four fingers of 0.4 um a device, in the order AABBBBAA in one diffusion column, so both devices share one centroid and each drain takes two diffusion rows. A dummy at each end shares the tail and has its gate on the tail too. The PMOS pair is drawn the same way with fingers of 0.2 um, whose contacts sit on wider diffusion, and dummies on VDDP.
-- sa and sab run on the tracks either side of tail, each with its gate pads on its own side, and the legs that they touch are centred on tail's track. The extraction gives 9.83 fF of wire on sa and 9.97 fF on sab.
-- The isolation pair is two mirrored legs side by side on one gate, so sa and sab sit on the same row and the iso line couples into both alike (0.19 fF each). The two halves of the mux are legs of the same shape.
-- Each bitline has a VDD shield on one side and its own column's mux line on the other, so the true and complement lines of a column carry the same load (6.5 to 7.1 fF of drawn wire) and no coupling to each other.
+- Both cross-coupled pairs are drawn in common centroid in six rows, with the PMOS pair in VDDP stripes at the slice's edges and the amplifier's tracks mirrored about the slice's centre line.
+- Each amplifier node carries 5.65 fF of wire (sa 5.65, sab 5.66 fF), against 9.9 fF on the first drawn slice and a budget of 3 fF. 2.15 fF of it is the coupling between sa and sab inside the cross-coupled pair. The budget is missed and listed as pending.
+- The tail lies under the isolation pair and couples 0.433 and 0.424 fF to sa and sab (2.644 and 2.541 fF on the first drawn slice). The isolation gate reaches the tail from both edges, so its edge couples 0.335 fF into each node.
+- The DOUT track runs at the far edge, 0.17 fF from q, where the first drawn slice ran it 2.2 fF beside qb.
 
-`signoff/slice.toml` (kind analog) judges the drawn slice on its own: the kit's KLayout DRC, netgen LVS against `netlist/sense_slice.sp`, capacitance-only extraction, and at tt, ss_cold and ff_hot the row sense_time on the extracted slice (`benches/slice_sense.sp`: the time from sense enable to DOUT with a 120 mV split and the register load, both polarities, through the real slice drive and seven more extracted slices as its load). It also runs the project's own rule script, `caybank/rules.py`, which measures LU.b (N+ diffusion outside an NWell within 20 um of a substrate tie) and the wide-metal spacing rules on the GDS. Its command is given the netlist under sign-off and fails unless the measured cell is a subcircuit of it. The planted fault `tests/faults/slice_no_ties.patch` leaves the substrate ties out of the layout script and must fail the LU.b row.
+| Port | Layer | Place |
+|---|---|---|
+| bl0, blb0, bl1, blb1 | metal2 | top edge, at the array's bitline tracks |
+| din, dout | metal2 | bottom edge |
+| pg, ys0, ysb0, ys1, ysb1, iso, le, sae, wen | metal1 | a line across the slice, which joins the next slice's |
+| vdd, vddp, vss | metal1 | rails across the slice, each piece labelled |
 
-In `signoff/caybank.toml` the sense slice has its layout with parasitics "c", so every macro bench simulates eight extracted slices. The control lines along the slices lost their wire estimates from `netlist/caybank.sp`, since the extracted slices carry them, and the wire loads between blocks that are still schematic stay.
+![sense slice](doc/sense_slice.png)
+
+`signoff/slice.toml` (kind analog) judges the drawn slice on its own: the kit's KLayout DRC, netgen LVS against `netlist/sense_slice.sp`, capacitance-only extraction, the row sense_time on the extracted slice (`benches/slice_sense.sp`, sense enable to DOUT with a 120 mV split and the register load, through the real slice drive and seven more extracted slices as its load), and the project's rule script, `caybank/rules.py`, for LU.b and the wide-metal spacing. The planted fault `tests/faults/slice_no_ties.patch` leaves the substrate ties out of the layout script and must fail the LU.b row.
+
+| Row (slice) | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| sense_time (own row) | at most 1 ns | SENSE_TIME | ss_cold | run 8 |
+| lu_b (own row) | 0 violations | 0 | the same layout at each corner | run 8 |
+| wide_metal_space (own row) | 0 violations | 0 | the same layout at each corner | run 8 |
 
 ## Real-number model
 
