@@ -22,21 +22,23 @@ from caybank import deck, plans, waves  # noqa: E402
 # top-level instance prefix, then its parts for vdd and vddp
 INSTANCE_PARTS = [
     ("xsleep", "vdd_sleep", None),
-    ("xcontrol", "vdd_decode", "vddp_decode"),
+    ("xcontrol", "vdd_control", "vddp_control"),
     ("xclock", None, "vddp_registers"),
     ("xra", None, "vddp_registers"),
     ("xrd", None, "vddp_registers"),
     ("xrow", "vdd_decode", "vddp_decode"),
     ("xarray", "vdd_array", None),
-    ("xdrive", "vdd_decode", None),
+    ("xdrive", "vdd_drive", None),
     ("xslice", "vdd_sense", "vddp_sense"),
 ]
-VDD_PARTS = ["vdd_array", "vdd_precharge", "vdd_sense", "vdd_decode", "vdd_sleep"]
-VDDP_PARTS = ["vddp_registers", "vddp_decode", "vddp_sense"]
+VDD_PARTS = ["vdd_array", "vdd_precharge", "vdd_sense", "vdd_decode", "vdd_sleep", "vdd_control", "vdd_drive"]
+VDDP_PARTS = ["vddp_registers", "vddp_decode", "vddp_sense", "vddp_control"]
 TABLE = [
     ("bitlines and precharge", ["vdd_precharge"]),
     ("clock and registers", ["vddp_registers"]),
-    ("decode, word line and slice control", ["vdd_decode", "vddp_decode"]),
+    ("row decoder", ["vdd_decode", "vddp_decode"]),
+    ("control", ["vdd_control", "vddp_control"]),
+    ("slice drive", ["vdd_drive"]),
     ("sense and output", ["vdd_sense", "vddp_sense"]),
     ("array and sleep controller", ["vdd_array", "vdd_sleep"]),
 ]

@@ -20,7 +20,7 @@ Block diagram
     │ clock phases, replica     │                  └───────┬────────┘
     │ word line, SAE, reset     │                          │ CLAMP FORCE
     └──┬─────────────┬──────────┘                          │
-       │ WLEN        │ PREB YSEL SAE WEN     ┌─────────────▼────────────┐
+       │ WLEN        │ PREB YSEL SAE RENB    ┌─────────────▼────────────┐
     ┌──▼───────────┐ └──────────────────────►│ slice_drive (VDD)        │
     │ row_decoder  │                         │ forced PG YS ISO LE      │
     │ 2 predecoder │  ┌──────────────────────┴──────────────────────────┐
@@ -73,7 +73,7 @@ Operation
 Read and write
 ~~~~~~~~~~~~~~
 
-During the high phase of CLK the bitlines precharge and equalise while the predecoders settle on the registered address. The falling edge opens the selected word line and, in a read, a replica word line with the same driver and load. The replica closes the read word line after about 0.1 to 0.2 ns, so the bitlines split by about 0.1 V and are not discharged further, and it fires sense enable (SAE) just after the word line has closed. The isolation devices then cut the latch-type amplifier from the bitlines, the amplifier resolves, and the output latch passes the result to DOUT. A self-timed reset ends SAE and closes the output latch inside the low phase. A write drives the selected column through the mux for a word-line window that the reset ends, and SAE and the output latch stay idle, so DOUT keeps the last data read.
+During the high phase of CLK the bitlines precharge and equalise while the predecoders settle on the registered address, and the sense amplifier's own nodes are precharged and equalised to VDDP. The falling edge opens the selected word line and, in a read, a replica word line with the same driver and the drawn row's load. The replica closes the read word line about 0.28 ns after it opens at ss_cold, so the selected bitlines split by about 0.1 V, and it fires sense enable (SAE) about 60 ps after the word line has closed. The isolation devices conduct only in a read, from the end of precharge until SAE, and stay off until the next precharge, so the amplifier's low node cannot pull the selected bitline further down after SAE. The amplifier regenerates once the isolation is cut, and the output latch is written only by a resolved amplifier and closes after it has settled. A self-timed reset ends SAE and closes the output latch inside the low phase. A write drives the selected column through the mux for a word-line window that the reset ends, and SAE and the output latch stay idle, so DOUT keeps the last data read.
 
 .. image:: timing_read_write.png
 
@@ -104,40 +104,40 @@ Read access is measured from the falling CLK edge (50%) at the macro pin to the 
      - fs_hot
      - Source
    * - read access from the falling edge (ns)
-     - 1.003
-     - 1.624
-     - 0.722
-     - 1.287
-     - 1.300
-     - extracted slices, run 7
+     - 1.113
+     - 1.825
+     - 0.788
+     - 1.440
+     - 1.444
+     - extracted, run 8
    * - read access, the model (ns)
-     - 0.983
-     - 1.582
-     - 0.713
-     - 1.260
-     - 1.279
-     - model, run 7
+     - 1.077
+     - 1.710
+     - 0.765
+     - 1.392
+     - 1.385
+     - model, run 8
    * - t_ready, SLEEP falling to READY (ns)
-     - 0.76
-     - 1.19 (1.27)
+     - 0.77
+     - 1.21 (1.28)
      - 0.56
-     - 0.94
-     - 0.99
-     - model bench's wake block run, run 7; in brackets the wake bench at ss_cold, extracted slices, run 7
+     - 0.95
+     - 1.00
+     - model bench's wake block run, run 8; in brackets the wake bench at ss_cold, extracted, run 8
    * - t_ce, READY to the CE clear's release (ns)
      - 0.62
      - 0.84 (0.85)
-     - 0.53
+     - 0.52
      - 0.72
      - 0.80
      - as above
    * - wake-up, SLEEP falling to the first correct read (ns)
-     - 17.36
-     - 18.61 (18.66)
-     - 16.79
-     - 17.84
-     - 18.05
-     - model, 200 release phases, model records; in brackets the wake bench, extracted slices, run 7
+     - not searched
+     - 18.87
+     - not searched
+     - not searched
+     - not searched
+     - wake bench, extracted, run 8 (the model's 200-phase records were not run again on this design)
 
 .. list-table::
    :header-rows: 1
@@ -156,15 +156,15 @@ Read access is measured from the falling CLK edge (50%) at the macro pin to the 
      - as above
    * - t_wake_setup, SLEEP falling to the first rising edge with CE high
      - 2.5 ns
-     - published; t_ready + t_ce is 2.12 ns at ss_cold (run 7)
+     - published; t_ready + t_ce is 2.13 ns at ss_cold (run 8)
    * - sleep entry
      - SLEEP rising in a cycle whose rising edge registered CE low
-     - both ends simulated at ss_cold and ff_hot, run 7
+     - both ends simulated at ss_cold and ff_hot, run 8
 
 Specification
 -------------
 
-Every figure names the netlist it comes from and its run. Run 7 is the whole sign-off of commit ba1d766 on a clean clone (``.ci/run`` with an empty HOME, 2026-12-25), and it gave every transistor figure of run 5 (commit e01ecc9) again to the printed digits. In its macro benches the eight sense slices are the netlist extracted from their layout with capacitance, and every other block is its schematic with estimated wire loads, which is marked "extracted slices" below. The model records are ``make model_records`` on commit caab885 (2026-12-25): the model bench at all five corners, with the slices extracted, then the model's march and wake records in Icarus at each corner's parameters. The model bench in run 7 gave the same parameters and figures.
+Every figure names the netlist it comes from and its run. Run 8 is the whole sign-off of commit f6598ff on a clean clone (``.ci/run`` with an empty HOME, 2026-12-26). In its macro benches and in the column decks of the split, write and model benches, the array and the eight sense slices are the netlists extracted from their layouts with capacitance, and every other block is its schematic with estimated wire loads, which is marked "extracted" below. The model figures are from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -176,76 +176,96 @@ Every figure names the netlist it comes from and its run. Run 7 is the whole sig
      - Source
    * - read_access
      - at most 4 ns
-     - 1.624 ns
+     - 1.825 ns
      - ss_cold (worst of five)
-     - extracted slices, run 7
+     - extracted, run 8
    * - read_access_slow (stretch)
      - at most 3 ns
-     - 1.624 ns
+     - 1.825 ns
      - ss_cold
-     - extracted slices, run 7
+     - extracted, run 8
    * - function_typical
      - 0 bit errors
      - 0 (checkerboard, inverse, walking one, end-of-phase sequences)
      - tt
-     - extracted slices, run 7
+     - extracted, run 8
    * - function_corners
      - 0 bit errors
      - 0
      - all five
-     - extracted slices, run 7
+     - extracted, run 8
    * - read_snm, mean - 3 sigma of 30 samples
      - at least 60 mV
      - 174.5 mV
      - fs_hot (worst of five)
-     - schematic bitcell, run 7
-   * - bitline_split, sigma(offset / split) of 20 samples
+     - schematic bitcell, run 8
+   * - bitline_split, sigma(offset / split) of 20 samples, split between the amplifier's nodes
      - at most 1/6
-     - 0.0722 (a split of 13.9 offset sigmas)
-     - ff_hot (worst of five)
-     - extracted slices, run 7
+     - 0.121 (a mean split of 8.5 offset sigmas)
+     - fs_hot (worst of five)
+     - extracted, run 8
    * - sleep_current
      - at most 1.5 uA
-     - 0.892 uA
+     - 0.911 uA
      - ff_hot
-     - extracted slices, run 7
+     - extracted, run 8
    * - sleep_retention
      - 0 bits lost
      - 0
      - ff_hot
-     - extracted slices, run 7
+     - extracted, run 8
    * - wake_time
      - at most 20 ns
-     - 18.66 ns
+     - 18.87 ns
      - ss_cold
-     - extracted slices, run 7
+     - extracted, run 8
    * - read_energy, 100 MHz
      - at most 2 pJ a read
-     - 1.910 pJ
+     - 1.9994 pJ
      - tt
-     - extracted slices, run 7
+     - extracted, run 8
    * - model_agreement
      - within 15%
-     - 2.05% (model 0.983 ns, transistors 1.003 ns)
+     - 3.23% (model 1.077 ns, transistors 1.113 ns)
      - tt
-     - model against extracted slices, run 7
+     - model against extracted, run 8
    * - model_split (own row)
      - at least 6 offset sigmas
-     - 18.6 (18.6 to 23.4)
+     - 7.91 (7.91 to 9.39)
+     - fs_hot (worst of five)
+     - model, sigma from 20 fixed-seed offset samples of the extracted slice, run 8
+   * - amp_split (own row), every one of 20 samples
+     - at least 60 mV
+     - 63.8 mV
+     - fs_hot (worst of five)
+     - extracted, run 8
+   * - latch_hold (own row), every one of 20 samples
+     - at least 150 ps
+     - 238 ps
      - ff_hot (worst of five)
-     - model, sigma from 8 fixed-seed offset runs of the extracted slice, run 7
+     - extracted, run 8
+   * - bitline_hold (own row)
+     - at most 20 mV
+     - 0 mV
+     - all five
+     - extracted, run 8
    * - write_margin (own row), mean - 3 sigma of 20 samples
      - above 0 ps
-     - 529 ps
+     - 573 ps
      - sf_cold
-     - extracted slices, run 7
+     - extracted, run 8
    * - sense_time (own row, slice alone)
      - at most 1 ns
-     - 0.742 ns
+     - 0.851 ns
      - ss_cold
-     - extracted slice, run 7
+     - extracted slice, run 8
+   * - array_split (own row, array alone)
+     - at least 120 mV
+     - 284 mV
+     - ss_cold
+     - extracted array, run 8
 
-The split bench gives the sense offset a mean of -3.3 to -4.1 mV and a sample sigma of 6.1 to 6.8 mV over its 20 samples at each corner (run 7). The model bench's 8 samples give 5.0 to 5.5 mV, which is within the spread that 8 samples allow, and the model's split in sigmas would be about a fifth lower at the split bench's sigma. Both stay well above 6.
+The split bench gives the sense offset a mean of +0.39 to +0.78 mV and a sample sigma of 9.0 to 9.3 mV over its 20 samples at each corner, and the model bench's 20 samples 9.26 to 9.44 mV (run 8). Both lie above the input pair's hand estimate of 8.72 mV, since the loads add to it. The mean amplifier-node split is 8.5 to 9.8 of those sigmas, below the twelve that the plan aims at, and the weakest sample keeps 63.8 mV.
 
 Corners
 -------
@@ -320,26 +340,32 @@ The wake-up at ss_cold from the wake bench's worst release (run 7).
 Area
 ----
 
+The bitcell is 3.26 by 1.65 um (5.38 um2), so the column pitch is 3.26 um and the row pitch 1.65 um.
+
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Area
      - Basis
-   * - 8 sense slices, 3.8 by 72.6 um each
-     - 2,207 um2
-     - drawn, sense_slice.area_um2 of run 7
-   * - array, 16 by 16 cells
-     - about 680 um2
-     - estimate: the slice's column pitch of 1.9 um and a row pitch of 1.4 um
-   * - periphery: control, registers, register clock, row decoder, sleep controller, slice drive (434 transistors)
-     - about 2,900 um2
-     - estimate at the drawn slice's 6.7 um2 a transistor; the 1 pF MIM decap (676 um2) lies over it
+   * - array, 16 by 16 cells and a tie row
+     - 1,504 um2
+     - drawn, array.area_um2 of run 8
+   * - 8 sense slices, 6.52 by 41.2 um each
+     - 2,149 um2
+     - drawn, sense_slice.area_um2 of run 8
+   * - periphery: row decoder (184 transistors), control, registers, register clock, sleep controller and slice drive (446 transistors)
+     - at most 1,500 um2
+     - the architecture's budgets (500 um2 and 1,000 um2), not drawn; the 1 pF MIM decap (676 um2) lies over it
    * - macro
-     - about 5,800 um2, 22.7 um2 a bit
-     - drawn slices and estimates
+     - about 5,150 um2, 20.1 um2 a bit
+     - drawn array and slices with the periphery at its budget, no joins
 
-Only the sense slice is drawn. The other figures are estimates and will change when the array and the periphery are drawn.
+The array and the slices are drawn; the periphery is not, and its figure is the budget rather than a measurement. At the redrawn slice's density (5.1 um2 a transistor) the periphery's 630 transistors would take about 3,200 um2, so the budget asks for logic drawn about twice as densely as the slice. The kit's own 256 by 8 macro takes 8.57 um2 a bit with the foundry's SRAM rules.
+
+.. image:: column.png
+
+One column pair from the cells to DOUT: the array's first two columns (top of the array on the left) above their slice, drawn from the two GDS files by ``layout/plot.py``.
 
 .. image:: sense_slice.png
 

@@ -66,7 +66,7 @@ xrwg vss rwl vss vss sg13_lv_nmos w=6.4u l=0.13u            $ gate load of 32 ac
 cwrwl rwl vss 16.1f                                          $ a row's wire in the extracted array
 
 * sense enable, reads only because the replica fires only in reads
-* sense enable rises 30 to 40 ps after the word line has closed. the split is then held on the
+* sense enable rises 30 to 60 ps after the word line has closed. the split is then held on the
 * bitlines, and the mux and isolation devices have carried most of it to the amplifier nodes.
 xsep1 saeb rwl vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xsep2 saeb doneb vddp vddp sg13_lv_pmos w=0.6u l=0.13u

@@ -13,7 +13,7 @@ caybank is a 32-word by 8-bit clocked SRAM macro for the IHP SG13G2 process, bui
  │ clock phases, replica     │                  └───────┬────────┘
  │ word line, SAE, reset     │                          │ CLAMP FORCE
  └──┬─────────────┬──────────┘                          │
-    │ WLEN        │ PREB YSEL SAE WEN     ┌─────────────▼────────────┐
+    │ WLEN        │ PREB YSEL SAE RENB    ┌─────────────▼────────────┐
  ┌──▼───────────┐ └──────────────────────►│ slice_drive (VDD)        │
  │ row_decoder  │                         │ forced PG YS ISO LE      │
  │ 2 predecoder │  ┌──────────────────────┴──────────────────────────┐
@@ -29,89 +29,90 @@ caybank is a 32-word by 8-bit clocked SRAM macro for the IHP SG13G2 process, bui
 
 The datasheet, `doc/datasheet.rst`, is the macro's reference manual: ports, timing diagrams, the timing and specification tables with the netlist and run of every figure, area, the main curves and a comparison with the kit's own SRAM macro.
 
-Every figure below names the run that made it. Run 7, the whole sign-off of commit ba1d766 at the end of the model's work (clean clone, empty HOME, eight cores), gave every transistor figure of run 5 below again to the printed digits, and the model's rows; both signed off with SIGNOFF PASS. Run 5 is the whole sign-off of commit e01ecc9 on a clean clone (`.ci/run` with an empty HOME on eight cores, 2026-12-25). In its macro benches the eight sense slices are the netlist extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads, so these figures are marked extracted. read_snm simulates the bitcell's schematic alone. Run 3 (commit 9ad432e) is the last whole sign-off with schematic slices.
+Every figure below names the run that made it. Run 8 is the whole sign-off of commit f6598ff on a clean clone (`.ci/run` with an empty HOME on eight cores, 2026-12-26). In its macro benches, and in the column decks of the split, write and model benches, the array and the eight sense slices are the netlists extracted from their layouts (capacitance only), and every other block is its schematic with estimated wire loads, so these figures are marked extracted. read_snm simulates the bitcell's schematic alone. Run 7 (commit ba1d766) was the last whole sign-off with the first drawn slice and the estimated array.
 
 | Row | Limit | Figure | Netlist | Corner | Run |
 |---|---|---|---|---|---|
-| read_access | at most 4 ns | 1.62 ns (1.00 tt, 0.72 ff_hot, 1.29 sf_cold, 1.30 fs_hot) | extracted slices | ss_cold | run 5 |
-| read_access_slow (stretch) | at most 3 ns | 1.62 ns | extracted slices | ss_cold | run 5 |
-| function_typical | 0 bit errors | 0 of 800 bits read (100 reads) | extracted slices | tt | run 5 |
-| function_corners | 0 bit errors | 0 at every corner | extracted slices | all | run 5 |
-| read_snm | mean - 3 sigma at least 60 mV | 174.5 mV (30 samples; 213 to 242 mV at the other corners) | schematic | fs_hot | run 5 |
+| read_access | at most 4 ns | 1.825 ns (1.113 tt, 0.788 ff_hot, 1.440 sf_cold, 1.444 fs_hot) | extracted array and slices | ss_cold | run 8 |
+| read_access_slow (stretch) | at most 3 ns | 1.825 ns | extracted array and slices | ss_cold | run 8 |
+| function_typical | 0 bit errors | 0 of 800 bits read (100 reads) | extracted array and slices | tt | run 8 |
+| function_corners | 0 bit errors | 0 at every corner | extracted array and slices | all | run 8 |
+| read_snm | mean - 3 sigma at least 60 mV | 174.5 mV (30 samples) | schematic | fs_hot | run 8 |
 | read_snm, 300 samples | recorded outside CI | 173.6 mV | schematic | fs_hot | `make snm300` (on the bitcell of run 2, unchanged since) |
-| bitline_split | sigma(offset / split) at most 1/6 | 0.0722, a split of 13.9 offset sigmas (0.060 to 0.069 at the other corners) | extracted slices | ff_hot | run 5 |
-| sleep_current | at most 1.5 uA | 0.892 uA | extracted slices | ff_hot | run 5 |
-| sleep_retention | 0 bits lost | 0 | extracted slices | ff_hot | run 5 |
-| wake_time | at most 20 ns | 18.66 ns | extracted slices | ss_cold | run 5 |
-| read_energy | at most 2 pJ | 1.910 pJ | extracted slices | tt | run 5 |
-| write_margin (own row) | mean - 3 sigma above 0 ps | 529 ps (20 samples) | extracted slices | sf_cold | run 5 |
-| wake_spurious (own row) | 0 word lines above 0.1 V before READY, 0 array changes other than a whole write after it | 0 at each corner | extracted slices | ss_cold, ff_hot, fs_hot | run 5 |
-| wake_access (own row) | 0 wrong reads after a release, 0 writes dropped at the least interval | 0 at each corner | extracted slices | ss_cold, ff_hot, fs_hot | run 5 |
-| sleep_entry (own row) | 0 cells, held DOUT samples or reads wrong at either end of the entry window | 0 at each corner | extracted slices | ss_cold, ff_hot | run 5 |
-| vddp_settled (own row) | collapsed VDDP drifting at most 1 mV/us either way | -0.163 mV/us | extracted slices | ff_hot | run 5 |
-| model_agreement | within 15% | 2.05% (model 0.983 ns, transistors 1.003 ns) | model against extracted slices | tt | run 7 |
-| model_split (own row) | at least 6 offset sigmas | 18.6 (18.6 to 23.4 at the five corners) | model, sigma from 8 offset runs of the extracted slice | ff_hot | run 7 |
-| model_function (own row) | 0 failures | 0 | model | tt parameters | run 7 |
-| model_reset (own row) | 0 unknown outputs or registers | 0 | model | tt parameters | run 7 |
+| bitline_split | sigma(offset / split) at most 1/6, split between the amplifier's nodes | 0.121 (0.103 to 0.121 over the five corners) | extracted array and slices | fs_hot | run 8 |
+| sleep_current | at most 1.5 uA | 0.911 uA | extracted array and slices | ff_hot | run 8 |
+| sleep_retention | 0 bits lost | 0 | extracted array and slices | ff_hot | run 8 |
+| wake_time | at most 20 ns | 18.87 ns | extracted array and slices | ss_cold | run 8 |
+| read_energy | at most 2 pJ | 1.9994 pJ | extracted array and slices | tt | run 8 |
+| write_margin (own row) | mean - 3 sigma above 0 ps | 573 ps (20 samples) | extracted array and slices | sf_cold | run 8 |
+| amp_split (own row) | every sample at least 60 mV | 63.8 mV, weakest of 100 samples (means 78 to 89 mV a corner) | extracted array and slices | fs_hot | run 8 |
+| latch_hold (own row) | every sample at least 150 ps | 238 ps, least of 100 samples | extracted array and slices | ff_hot | run 8 |
+| bitline_hold (own row) | at most 20 mV | 0 mV at every corner (the selected bitlines do not fall after SAE) | extracted array and slices | all | run 8 |
+| wake_spurious (own row) | 0 word lines above 0.1 V before READY, 0 array changes other than a whole write after it | 0 at each corner | extracted array and slices | ss_cold, ff_hot, fs_hot | run 8 |
+| wake_access (own row) | 0 wrong reads after a release, 0 writes dropped at the least interval | 0 at each corner | extracted array and slices | ss_cold, ff_hot, fs_hot | run 8 |
+| sleep_entry (own row) | 0 cells, held DOUT samples or reads wrong at either end of the entry window | 0 at each corner | extracted array and slices | ss_cold, ff_hot | run 8 |
+| vddp_settled (own row) | collapsed VDDP drifting at most 1 mV/us either way | -0.166 mV/us | extracted array and slices | ff_hot | run 8 |
+| model_agreement | within 15% | 3.23% (model 1.077 ns, transistors 1.113 ns) | model against extracted array and slices | tt | run 8 |
+| model_split (own row) | at least 6 offset sigmas | 7.91 (7.91 to 9.39 at the five corners) | model, sigma from 20 fixed-seed offset samples of the extracted slice | fs_hot | run 8 |
+| model_function (own row) | 0 failures | 0 | model | tt parameters | run 8 |
+| model_reset (own row) | 0 unknown outputs or registers | 0 | model | tt parameters | run 8 |
 
-The drawn slice's own configuration, `signoff/slice.toml`, signed off in run 5 (SIGNOFF PASS): the kit's DRC clean, LVS matched, and its rows on the extracted slice alone.
+The drawn blocks' own configurations, `signoff/array.toml` and `signoff/slice.toml`, signed off in run 8 (SIGNOFF PASS): the kit's DRC clean, LVS matched, and their rows on the extracted block alone (see Layout).
 
-| Row (slice) | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| sense_time (own row) | at most 1 ns | 0.74 ns (0.47 tt, 0.34 ff_hot) | ss_cold | run 5 |
-| lu_b (own row) | 0 violations | 0, the farthest N+ diffusion 12.0 um from a tie | tt, ss_cold, ff_hot (the same layout each time) | run 5 |
-| wide_metal_space (own row) | 0 violations | 0, no metal line of the slice is wide enough for the rule | tt, ss_cold, ff_hot (the same layout each time) | run 5 |
-| area | | 275.9 um2 (3.8 by 72.6 um) | | run 5 |
+Three aims of the plan are not met and stand in `signoff/pending`: the read energy is 1.9994 pJ against the aim of 1.6 pJ (and within its 2 pJ limit by 0.6 fJ), the access at ss_cold is 1.825 ns against the aim of no slower than 1.62 ns, and the mean amplifier-node split is 8.5 to 9.8 measured offset sigmas against the aim of 12. The amplifier nodes hold 64 to 87% of the bitline split over the 100 samples, against a budget of 75%, and carry 5.65 fF of wire each against 3 fF.
 
-### Schematic and extracted slices at tt
+### The drawn column against the first drawn slice
 
-| Figure at tt | Schematic slices | Extracted slices | Change |
-|---|---|---|---|
-| read access | 0.816 ns (run 3) | 1.003 ns (run 5) | +23% |
-| split at sense enable, bitlines (split bench, mean of 20 samples) | 202 mV (run 3) | 115 mV (run 5) | -43% |
-| split at sense enable, amplifier nodes (same runs) | 149 mV | 52 mV | -65% |
-| read energy | 1.594 pJ (run 3) | 1.910 pJ (run 5) | +20% |
-| sense enable to DOUT, slice bench (120 mV split) | 0.307 ns (one run of the slice bench at tt on the schematic slice, 2026-12-25, not a whole sign-off) | 0.467 ns (run 5) | +52% |
+| Figure at tt | First drawn slice, estimated array (run 7) | Drawn column (run 8) |
+|---|---|---|
+| read access | 1.003 ns | 1.113 ns |
+| read access at ss_cold | 1.624 ns | 1.825 ns |
+| split at SAE, bitlines (split bench, mean of 20 samples) | 115 mV | 116 mV |
+| split at SAE, amplifier nodes (same runs) | 52 mV | 85 mV |
+| weakest amplifier-node split of 100 samples, five corners | 26.6 mV | 63.8 mV |
+| selected bitline's further fall from SAE to the next precharge (access bench) | 0.35 to 0.58 V (the design review's runs of the access bench, not run 7) | 0 mV |
+| read energy | 1.910 pJ | 1.9994 pJ |
 
-Every change comes from wire that the schematic did not carry. The drawn slice puts 6.5 to 7.1 fF of wire on each bitline, 4.7 to 5.8 fF on the mux lines and about 9.9 fF on each amplifier node, whose tracks run 30 um from the isolation pair past both amplifier pairs to the latch's inverters. Until sense enable the amplifier nodes and the mux lines hang on the selected bitline, so the bitlines split about 40% more slowly in the same replica-timed window, and the amplifier nodes, charged through the mux and isolation devices, hold only 45% of the bitline split when sense enable fires (0.72 to 0.82 on the schematic). The amplifier still sees 7.3 to 9.0 of its own offset sigmas at every corner (from the same run, 49 to 57 mV against sample sigmas of 6.1 to 6.8 mV), above the 6 of the specification but below the 12 that the plan aimed at. The sense-to-DOUT time grows because the output latch's side that rises does so through its 0.6 um keeper into 5.9 fF of drawn wire and the DOUT driver's gate, and it accounts for most of the access increase. Each read swings one amplifier node, the tail, one latch inverter output and the control lines along the slices fully, which is the added energy: the read energy keeps 4.5% to its 2 pJ limit. Shorter amplifier node tracks (the two pairs beside each other rather than one under the other) are the next change to the slice.
+The array's drawn wire is larger than its estimate (16.1 against 4.5 fF a word line, about 12 against 6 fF a bitline), so the word line rises more slowly and the replica, which now carries the drawn row's wire, closes it later. The repaired slice holds the split at its amplifier's nodes: they are precharged to VDDP by devices of their own, the isolation opens only from the end of precharge until SAE, and the nodes carry 5.65 fF of wire each instead of 9.9 fF, so they hold about 80% of the bitline split instead of 45%. The isolation no longer reopens onto the selected bitline after a read. The amplifier's tail is gated by the isolation line, so it regenerates only once the isolation is cut, which costs about 0.15 ns of access at ss_cold, and the slower word line costs about as much again. The read energy is held just within its limit by the trims described in the design failures.
 
-The split bench also measures the mean of the offset: -3.3 to -4.1 mV at the five corners in run 5 (sample sigma 6.1 to 6.8 mV, with n - 1 as signoff takes it), against 0.2 mV at tt on the schematic. The rest of the systematic part after the isolation line was mended (see the design failures) is the sum of small differences in the drawn loads of sa and sab (9.83 and 9.97 fF).
+The split bench prints the offset of each sample. Without mismatch it is +0.78 mV at ss_cold, tt and ff_hot, the middle of the bisection's bracket next to zero (means of +0.39 to +0.78 mV and sample sigmas of 9.0 to 9.3 mV over the 20 samples at the five corners in run 8). On the first drawn slice it was -3.3 to -4.1 mV at every corner because the tail coupled unequally to the two amplifier nodes (2.644 against 2.541 fF) and falls about 0.65 V as SAE fires, kicking the nodes by different amounts. The redrawn tail lies under the isolation pair and couples 0.433 and 0.424 fF to sa and sab.
 
 ### Read timing at ss_cold
 
-These figures come from the column deck (one slice on a full row and its two full columns, driven by the real control, registers and decoders) of the sense-timing rework on 2026-12-25, at ss_cold unless named, with no mismatch, on the schematic slice before it was drawn.
+These figures are read from the access bench's waveforms at ss_cold in run 8 (the read of word 31, far row 15, extracted array and slices, no mismatch).
 
 | Figure | Value |
 |---|---|
-| falling CLK to word line 50% | 0.54 ns |
-| word line open (50% to 50%), read | 0.20 ns |
-| word line to sense enable | 0.24 ns |
-| split at sense enable, bitlines / amplifier | 196 / 144 mV (170 / 138 mV at sf_cold) |
-| bitline swing when the word line is below 10% | 214 mV at ss_cold, 227 mV at tt |
-| sense enable width | 0.89 ns |
-| sense enable to DOUT | 0.52 ns |
-| word line below 10% before the next edge | 4.09 ns after a read, 3.06 ns after a write |
-| bitline recovery after a full-swing write, within 10% / 1% | 0.68 / 1.33 ns |
-| write margin, no mismatch, sf_cold | 755 ps |
+| falling CLK to word line 50%, rising | 0.600 ns (budget 0.6 ns) |
+| word line open (50% to 50%) | 0.264 ns |
+| replica word line 50%, against the read word line | 92 ps later |
+| word line closed to SAE at 50% | 61 ps |
+| split at SAE, bitlines / amplifier nodes | 96 / 77 mV |
+| SAE to the last DOUT bit within 10% | 0.896 ns |
+| selected bitline's further fall from SAE to the next precharge | 0 mV |
+
+The replica word line rises about 90 ps after the read word line at ss_cold (37 to 92 ps over the five corners), because its stack also drives the word-line enable's off and driver gates. It falls only at the reset, more than 1 ns after the read word line, since it must stay up until SAE and the reset have fired. The decoder's tracking row (the read word line within 20 ps of the replica at rise and fall) therefore needs a replica that falls with the read word line, and comes with the drawn decoder.
 
 ### Read energy by part
 
-From the records run at tt (`make energy_parts`), on the schematic slices: the energy bench's 16 reads on a copy of the macro whose blocks draw their supplies through 1 mohm meters. The periphery parts are counted at VDD, so the header's drop is in them.
+From the records run at tt (`make energy_parts`) on commit 7a8d987, before the energy trims of the next commit: the energy bench's 16 reads on a copy of the macro whose blocks draw their supplies through 1 mohm meters. The copy's slices are the schematic, since the meters go inside the slice, and the array is extracted. The periphery parts are counted at VDD, so the header's drop is in them. The energy bench on the same commit, with extracted slices, gave 2.037 pJ, so the slice's drawn wire adds about 0.26 pJ to the total below.
 
 | Part | Energy a read |
 |---|---|
-| bitlines and precharge (the slices' precharge and equalise devices) | 0.223 pJ |
+| bitlines and precharge (the slices' precharge and equalise devices) | 0.118 pJ |
 | clock and registers (register clock and the 15 registers) | 0.301 pJ |
-| decode, word line and slice control (row decoder, control without its registers, slice drive) | 0.787 pJ |
-| sense and output (the rest of the slices: mux, isolation, amplifier, write driver, output latch, DOUT into the register load) | 0.282 pJ |
+| row decoder | 0.074 pJ |
+| control, without its registers | 0.476 pJ |
+| slice drive | 0.346 pJ |
+| sense and output (the rest of the slices: mux, isolation, amplifier, write driver, output latch, DOUT into the register load) | 0.463 pJ |
 | array and sleep controller | 0.001 pJ |
-| total | 1.594 pJ |
+| total | 1.779 pJ |
 
 ### Wake-up and sleep entry
 
-The first rising edge with CE high must come at least t_wake_setup = 2.5 ns after SLEEP falls. In run 5 at ss_cold t_ready, from SLEEP falling to READY, was 1.27 ns and t_ce, from READY to the release of the CE register's clear, 0.85 ns. The least release-to-edge interval at which the first edge's read worked was 2.08 ns, and a write presented at that interval landed whole. t_ready + t_ce = 2.12 ns lies within 0.04 ns of that least interval. The worst release comes just too late for its first edge, so the first correct read is the one registered a period later: the wake figure is the least interval, a period and a half to that read's falling edge, and its access, 2.08 + 15 + 1.58 = 18.66 ns in run 5 (the last output settled within 10% of the supply 1.58 ns after the falling edge, against 1.62 ns for the access bench's 50% crossing at ss_cold).
+The first rising edge with CE high must come at least t_wake_setup = 2.5 ns after SLEEP falls. In run 8 at ss_cold t_ready, from SLEEP falling to READY, was 1.28 ns and t_ce, from READY to the release of the CE register's clear, 0.85 ns. The least release-to-edge interval at which the first edge's read worked was 2.08 ns, and a write presented at that interval landed whole. t_ready + t_ce = 2.13 ns lies within 0.05 ns of that least interval. The worst release comes just too late for its first edge, so the first correct read is the one registered a period later: the wake figure is the least interval, a period and a half to that read's falling edge, and its access, 2.08 + 15 + 1.79 = 18.87 ns in run 8 (the last output settled within 10% of the supply 1.79 ns after the falling edge, against 1.82 ns for the access bench's reads at ss_cold).
 
-SLEEP may rise at any time in a cycle whose rising edge registered CE low, and CE must stay low at every edge until t_wake_setup after SLEEP falls. The entry bench raises SLEEP 0.1 ns after such an edge and 0.1 ns before the next one, and at both ends the write before it landed, DOUT held the word read before it and every cell held its value (window_errors 0 at ss_cold and ff_hot in run 5). Outside the window SLEEP was raised once 0.3 ns after the falling edge of a write and once 0.3 ns after the falling edge of a read. Neither is allowed, and both results are recorded rather than judged; the description that follows is of run 3, on the schematic slices, and was not read again in run 5. At ss_cold the cut write left all 8 bits of the word at their old value, none between values, and the cut read left DOUT at the byte it held before in all 8 bits; no other cell changed, and the read after the wake-up was right. At ff_hot the write had landed in all 8 bits and the read had reached DOUT before SLEEP rose. So SLEEP rising in the low phase of an access can drop that access whole; the port table asks for the window.
+SLEEP may rise at any time in a cycle whose rising edge registered CE low, and CE must stay low at every edge until t_wake_setup after SLEEP falls. The entry bench raises SLEEP 0.1 ns after such an edge and 0.1 ns before the next one, and at both ends the write before it landed, DOUT held the word read before it and every cell held its value (window_errors 0 at ss_cold and ff_hot in run 8). Outside the window SLEEP was raised once 0.3 ns after the falling edge of a write and once 0.3 ns after the falling edge of a read. Neither is allowed, and both results are recorded rather than judged; the description that follows is of run 3, on the schematic slices, and was not read again in run 5. At ss_cold the cut write left all 8 bits of the word at their old value, none between values, and the cut read left DOUT at the byte it held before in all 8 bits; no other cell changed, and the read after the wake-up was right. At ff_hot the write had landed in all 8 bits and the read had reached DOUT before SLEEP rose. So SLEEP rising in the low phase of an access can drop that access whole; the port table asks for the window.
 
 ### Simulation cost
 
@@ -147,7 +148,7 @@ The column is drawn at one pitch, from the cell to DOUT. The bitcell sets the co
 | Block | Script | Size | Area | Budget |
 |---|---|---|---|---|
 | bitcell | `layout/bitcell.py` | 3.26 by 1.65 um | 5.38 um2 | 6 um2 |
-| array, 16 by 16 cells and a tie row | `layout/array.py` | 52.2 by 27.7 um | AREA_ARRAY um2 | 1,550 um2 |
+| array, 16 by 16 cells and a tie row | `layout/array.py` | 52.5 by 28.6 um | 1,504 um2 | 1,550 um2 |
 | sense slice, two columns | `layout/sense_slice.py` | 6.52 by 41.2 um | 268.6 um2 (2,149 um2 for eight) | 2,200 um2 for eight |
 
 The areas are the sign-off's CELL.area_um2 figures of run 8. The rest of the macro (row decoder, control, registers, slice drive and sleep controller) is not drawn yet, and its area is estimated in the datasheet.
@@ -168,7 +169,7 @@ The extraction gives each word line 16.1 fF of wire beside its 32 access gates (
 
 | Row (array) | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| array_split | at least 120 mV | ARRAY_SPLIT | ss_cold | run 8 |
+| array_split | at least 120 mV | 284 mV (564 mV tt, 764 mV ff_hot) | ss_cold | run 8 |
 | lu_b (own row) | 0 violations | 0 | the same layout at each corner | run 8 |
 | wide_metal_space (own row) | 0 violations | 0 | the same layout at each corner | run 8 |
 
@@ -176,7 +177,7 @@ In `signoff/caybank.toml` the array has its layout with parasitics "c", so every
 
 ### Sense slice
 
-The slice is two columns wide and SLICE_HEIGHT um tall. Its bitline pins sit at the array's bitline tracks on the top edge, so it abuts the array. The devices follow the signal down the slice: precharge and equalise, the mux, the write driver, the isolation pair, the amplifier's own precharge, the amplifier and its tail, the output latch and the DOUT driver.
+The slice is two columns wide and 41.2 um tall. Its bitline pins sit at the array's bitline tracks on the top edge, so it abuts the array. The devices follow the signal down the slice: precharge and equalise, the mux, the write driver, the isolation pair, the amplifier's own precharge, the amplifier and its tail, the output latch and the DOUT driver.
 
 Matching and symmetry:
 
@@ -198,7 +199,7 @@ Matching and symmetry:
 
 | Row (slice) | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| sense_time (own row) | at most 1 ns | SENSE_TIME | ss_cold | run 8 |
+| sense_time (own row) | at most 1 ns | 0.851 ns (0.529 tt, 0.377 ff_hot) | ss_cold | run 8 |
 | lu_b (own row) | 0 violations | 0 | the same layout at each corner | run 8 |
 | wide_metal_space (own row) | 0 violations | 0 | the same layout at each corner | run 8 |
 
@@ -206,17 +207,17 @@ Matching and symmetry:
 
 `model/caybank.sv` is the macro as a real-number SystemVerilog model for Icarus Verilog, described in `doc/model.rst`. Its read path is the chain of the circuit: the word line opens t_wordline after the falling edge, the bitline split grows at the split rate until the word line closes or SAE fires, each slice's amplifier decides on that split against its offset and resolves with the latch's time constant, and DOUT follows after the sense-to-DOUT delay of its direction. A split smaller than the offset reads the wrong bit. Sleep follows the circuit too: SLEEP clamps and clears at once and drops whatever of an access has not landed, VDDP collapses and recovers, READY comes t_ready after the release, and the CE clear t_ce later.
 
-The model bench (`benches/model.py`) makes the parameters at each corner from block runs of the transistors with the slices extracted, runs the access bench's read on the model, and at tt runs the same read on the macro. The model records (`make model_records`, commit caab885, 2026-12-25) gave the figures below, and the model bench in run 7 gave the same parameters, access times and splits:
+The model bench (`benches/model.py`) makes the parameters at each corner from block runs of the transistors with the array and slices extracted, runs the access bench's read on the model, and at tt runs the same read on the macro. The split that the model compares with the offset is the split between the amplifier's nodes at SAE, its sigma is the larger of 20 fixed-seed offset samples of the slice and the input pair's hand estimate (8.72 mV), and its access time is the sum of its equations, with the sense-to-DOUT delay from a run of the slice alone at a stated split. The model bench in run 8 gave:
 
-| Corner | Model access | Transistors, runs 5 and 7 | Split at SAE | Offset sigma, 8 runs | Split in sigmas | March, 10,000 accesses | Worst wake-up, 200 phases |
-|---|---|---|---|---|---|---|---|
-| tt | 0.983 ns | 1.003 ns | 116.9 mV | 5.00 mV | 23.4 | 0 errors | 17.36 ns |
-| ss_cold | 1.582 ns | 1.624 ns | 110.5 mV | 5.21 mV | 21.2 | 0 errors | 18.61 ns (18.66 ns on the transistors) |
-| ff_hot | 0.713 ns | 0.722 ns | 103.2 mV | 5.54 mV | 18.6 | 0 errors | 16.79 ns |
-| sf_cold | 1.260 ns | 1.287 ns | 94.4 mV | 4.97 mV | 19.0 | 0 errors | 17.84 ns |
-| fs_hot | 1.279 ns | 1.300 ns | 112.7 mV | 5.15 mV | 21.9 | 0 errors | 18.05 ns |
+| Corner | Model access | Transistors, run 8 | Amplifier split at SAE | Bitline split at SAE | Offset sigma, 20 samples | Split in sigmas |
+|---|---|---|---|---|---|---|
+| tt | 1.077 ns | 1.113 ns | 81.3 mV | 111.6 mV | 9.44 mV | 8.61 |
+| ss_cold | 1.710 ns | 1.825 ns | 81.0 mV | 103.1 mV | 9.37 mV | 8.64 |
+| ff_hot | 0.765 ns | 0.788 ns | 87.0 mV | 120.3 mV | 9.26 mV | 9.39 |
+| sf_cold | 1.392 ns | 1.440 ns | 83.2 mV | 100.6 mV | 9.33 mV | 8.91 |
+| fs_hot | 1.385 ns | 1.444 ns | 74.4 mV | 105.5 mV | 9.40 mV | 7.91 |
 
-The model is 1.3 to 2.6% faster than the transistors at every corner. The model bench's 8 offset runs give a sigma of 5.0 to 5.5 mV, below the 6.1 to 6.8 mV of the split bench's 20 samples; at the latter the splits would be 15 to 18 sigmas.
+At every corner the samples' sigma lay above the hand estimate and was used. The model is 3 to 6% faster than the transistors; only tt is judged (model_agreement). The march and wake records of the model (`make model_records`) were last run before the model took the amplifier-node split and have not been run again on this design.
 
 The self-checking bench (`tests/model/caybank_tb.sv`) and the reset test (`tests/model/reset_tb.sv`) run in the sign-off as command benches with the rows model_function and model_reset, at the parameters of the model bench at tt (`tests/cases/model_tt.params`, written by `make model_params`). The planted fault `tests/faults/model_dout_on_write.patch` makes DOUT take the data of a write and must fail model_function, and `tests/faults/sae_from_chain_input.patch` fires SAE from the input of its delay chain and must fail model_split.
 
@@ -265,7 +266,7 @@ Setup and hold are from `make register_timing` (the register bench of the record
 
 ## Operation
 
-During the high phase the bitlines precharge and equalise while the predecoders settle. The falling edge opens the selected word line and, in a read, a replica word line with the same driver and load. The replica's NAND output closes the read word line four gates later, so the bitlines swing about 0.2 V, and sense enable fires just after the word line has closed, while the split is held on the bitlines. The isolation devices cut the amplifier from the bitlines and the output latch takes the result. A write drives the selected column through the mux instead and leaves DOUT unchanged. A reset latch, set through a long-channel delay from the replica or the write window, ends a write's word line and the sense enable inside the low phase.
+During the high phase the bitlines precharge and equalise while the predecoders settle, and the amplifier's own nodes are precharged to VDDP. The falling edge opens the selected word line and, in a read, a replica word line with the same driver and the drawn row's load. The replica's NAND output closes the read word line four gates later, so the selected bitlines split by about 0.1 V, and sense enable fires about 60 ps after the word line has closed, while the split is held on the bitlines. The isolation devices conduct only in a read, from the end of precharge until sense enable, and stay off until the next precharge, so the selected bitline holds its level after sense enable. The amplifier regenerates once the isolation is cut, and the output latch takes the result only from a resolved amplifier. A write drives the selected column through the mux instead and leaves DOUT unchanged. A reset latch, set through a long-channel delay from the replica or the write window, ends a write's word line and the sense enable inside the low phase.
 
 The 15 input registers take ck and ckb from one register clock. Every input pin enters an inverter gate on VDDP, and every control that crosses from VDDP into the slices enters one of the slice drive's gates on VDD, which FORCE overrides.
 
@@ -276,12 +277,12 @@ SLEEP forces precharge on, turns the mux and isolation devices off, closes the o
 | Path | Contents |
 |---|---|
 | `netlist/` | one subcircuit a file; `array.sp` and `row_decoder.sp` are typed out by the scripts beside them |
-| `benches/` | plain decks (`snm.sp`, `slice_sense.sp`, and `access.sp`, `energy.sp` typed out by `gen_decks.py`) and command benches (`march.py`, `wake.py`, `entry.py`, `split.py`, `write.py`, `model.py`, and for the records `sleep_clock.py`, `energy_parts.py`, `register_timing.py`) |
+| `benches/` | plain decks (`snm.sp`, `slice_sense.sp`, `array_split.sp`, and `access.sp`, `energy.sp` typed out by `gen_decks.py`) and command benches (`march.py`, `wake.py`, `entry.py`, `split.py`, `write.py`, `model.py`, and for the records `sleep_clock.py`, `energy_parts.py`, `register_timing.py`) |
 | `caybank/` | deck writer, patterns, sleep bench, butterfly SNM, sizing from the tables, read-back check, the rule script and the measurements of the benches |
 | `tables/` | gm/ID and gate delay tables, built by `python3 -m caybank.tables` from kit sweeps |
-| `signoff/` | `caybank.limits.toml` (the specification's limits, locked), `caybank.toml` (cells, benches, own rows, faults, rebuilt views), `slice.toml` (the drawn slice), `pending` |
+| `signoff/` | `caybank.limits.toml` (the specification's limits, locked), `caybank.toml` (cells, benches, own rows, faults, rebuilt views), `slice.toml` (the drawn slice), `array.toml` (the drawn array), `pending` |
 | `records/` | configurations and scripts of the runs recorded outside CI |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults, `tests/model/` the model's self-checking bench and reset test, `tests/cases/` their parameter files |
 | `model/` | the real-number SystemVerilog model (`caybank.sv`) and its march and wake records, described in `doc/model.rst` |
-| `layout/` | `sense_slice.py`, the gdstk script of the sense slice, and `plot.py`, which draws its PNG |
-| `doc/` | the datasheet with its plots (drawn by `plots.py`), the real-number model, design review, design failures, crossings, sleep records, the slice's layout plot |
+| `layout/` | the gdstk scripts of the bitcell (`bitcell.py`), the array (`array.py`) and the sense slice (`sense_slice.py`), and `plot.py`, which draws their PNGs |
+| `doc/` | the datasheet with its plots (drawn by `plots.py`), the real-number model, design review, design failures, crossings, sleep records, and the layout plots of the slice, the array's corner and one column |
