@@ -62,7 +62,7 @@ Benches
 Results
 -------
 
-The figures are from one run of ``make crossings`` on commit 3b50ef8 (2026-12-25, the records run).
+The figures are from one run of ``make crossings`` on commit 3b50ef8 (2026-12-25, the records run). They predate the drawn array and the repaired, redrawn slice, and have not been run again on them.
 
 .. list-table::
    :header-rows: 1

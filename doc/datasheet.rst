@@ -313,11 +313,11 @@ Corners
 Characteristic curves
 ---------------------
 
-The plots are drawn by ``doc/plots.py`` (``make plots``) from a sign-off folder and the records. Those committed here were drawn from run 7 and from ``make sleep_temperature`` on commit 0a87301.
+The plots are drawn by ``doc/plots.py`` (``make plots``) from a sign-off folder and the records. Those committed here were drawn from run 8 (the timing diagrams with its ss_cold figures: t_ready 1.28 ns, t_ce 0.85 ns, access 1.82 ns) and from ``make sleep_temperature`` on commit 0a87301.
 
 .. image:: read_ss_cold.png
 
-The read that sets read_access at ss_cold: the word line opens 0.55 ns after the falling edge, SAE fires just after it has closed, and the last DOUT bit falls within 10% of VDD 1.62 ns after the edge.
+The read that sets read_access at ss_cold (run 8): the word line reaches half the supply 0.60 ns after the falling edge and stays open 0.26 ns, SAE fires about 60 ps after it has closed, and the last DOUT bit falls within 10% of VDD 1.82 ns after the edge. The lowest panel shows the far slice's amplifier nodes, which are precharged to VDDP in the high phase, the isolation gate, low (open) only from the end of precharge until SAE, and the output latch enable, which falls after the latch has settled. The selected bitline holds its level from SAE until the next precharge.
 
 .. image:: access_corners.png
 
@@ -327,7 +327,7 @@ Read butterfly curves of the 30 mismatch samples of the bitcell at fs_hot (schem
 
 .. image:: offset_histogram.png
 
-Sense offset of the extracted slice, 20 fixed-seed samples at each corner, from the split bench (run 7).
+Sense offset of the extracted slice, 20 fixed-seed samples at each corner, from the split bench (run 8).
 
 .. image:: sleep_temperature.png
 
@@ -335,7 +335,7 @@ Sleep current of the whole macro at the ff process and 1.32 V. At -20 C and 27 C
 
 .. image:: wake_ss_cold.png
 
-The wake-up at ss_cold from the wake bench's worst release (run 7).
+The wake-up at ss_cold from the wake bench's worst release (run 8).
 
 Area
 ----
@@ -372,7 +372,7 @@ One column pair from the cells to DOUT: the array's first two columns (top of th
 Real-number model
 -----------------
 
-``model/caybank.sv`` is a real-number SystemVerilog model of the macro for Icarus Verilog, described in the model reference (``doc/model.rst``). Its read path takes the word-line delay, the split rate, the SAE delay, the latch time constant, the sense-to-DOUT delays and the sense offset from block runs at the same corner, and a read whose split at SAE is smaller than the offset gives the wrong bit. The model records at each corner's parameters:
+``model/caybank.sv`` is a real-number SystemVerilog model of the macro for Icarus Verilog, described in the model reference (``doc/model.rst``). Its read path takes the word-line delay, the split rate, the SAE delay, the latch time constant, the sense-to-DOUT delays and the sense offset from block runs at the same corner, and a read whose split at SAE is smaller than the offset gives the wrong bit. Its split is the split between the amplifier's nodes, its offset sigma the larger of 20 fixed-seed samples and the input pair's hand estimate, and each slice draws its own offset. In run 8 the model's access lay 3 to 6% below the transistors' at the five corners (3.23% at tt, the row model_agreement) and its split at SAE was 7.91 to 9.39 offset sigmas. The model records below were made on commit caab885, before the model took the amplifier-node split and before the column was drawn, and have not been run again:
 
 .. list-table::
    :header-rows: 1

@@ -167,31 +167,31 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - The bitline_split row compared the bitline split with an offset referred to the amplifier's own nodes. At SAE the nodes of the first drawn slice held only 44 to 59% of the bitline split, so sigma(offset / split) taken at the amplifier was 0.117 to 0.146 against 1/6, and the weakest of 100 samples had 26.6 mV.
      - critical
      - The row takes its split between the amplifier's nodes at SAE, with the bitline split printed beside it. The amplifier's nodes are drawn compact, at most 3 fF of wire each, and have their own precharge, so they hold most of the bitline split.
-     - split bench: bitline_split and amp_split (every sample at least 60 mV) at five corners, amplifier_share printed
+     - split bench: bitline_split and amp_split (every sample at least 60 mV) at five corners, amplifier_share printed (run 8: weakest sample 63.8 mV, sigma(offset / split) at most 0.121; the nodes hold 64 to 87% of the bitline split, below the 75% budget at three corners, listed as pending)
      - yes
    * - R23
      - The output latch's enable followed SAE by about 0.1 to 0.2 ns, and nothing judged how long after the latch settled it closed; a weak mismatch sample could close it on an unsettled value. The DOUT track ran beside the latch node qb.
      - minor
      - The output latch is written only by a resolved amplifier, its enable closes at least 150 ps after the latch settles, and the DOUT track is drawn away from the latch's nodes.
-     - latch_hold on every split-bench sample at five corners
+     - latch_hold on every split-bench sample at five corners (run 8: least 238 ps)
      - yes
    * - R24
      - The isolation devices reopened when SAE and the latch enable fell while the column was still selected, and the amplifier's low node pulled the selected bitline 0.35 to 0.58 V further down after every read, resting on the output latch's inverter input for about 3 ns.
      - major
      - Isolation conducts only in a read, from the end of precharge until SAE, and stays off until the next precharge. The amplifier's nodes are precharged and equalised to VDDP by devices of their own.
-     - bitline_hold in the access bench at five corners, read_energy
+     - bitline_hold in the access bench at five corners (run 8: 0 mV at each), read_energy
      - yes
    * - R25
      - The model compared the bitline split with the amplifier-node offset, took sigma from 8 runs, gave every slice the same offset, and added the transistor read's own SAE and sense-to-DOUT delays back into its access time, so its agreement was close to a replay.
      - major
      - The model uses the amplifier-node split, sigma from at least 20 fixed-seed samples or the hand estimate if larger, its own offset for each slice, and an access time that is the sum of its equations with the sense-to-DOUT delay from the slice alone.
-     - model_split and model_agreement, the model reference
+     - model_split and model_agreement, the model reference (run 8: 7.91 to 9.39 sigmas, 3.23%)
      - yes
    * - R26
      - The offset had a mean of -3.3 to -4.1 mV at the five corners because the tail coupled unequally to the two amplifier nodes (2.644 against 2.541 fF) and falls 0.65 V at SAE. The README gave another cause.
      - minor
      - Tail drawn symmetric to both nodes, the slice extracted again, the cause corrected in the README and the failure notes.
-     - split bench: offset at five corners without mismatch, in the datasheet
+     - split bench: offset mean at five corners, in the README and datasheet (run 8: +0.39 to +0.78 mV)
      - yes
    * - R27
      - The second bank's glue on VDD with a clock gate keeps switching in sleep with CLK and the inputs toggling, about 5.4 uA at ff_hot against 3.0 uA.
@@ -203,7 +203,7 @@ The plan of caybank was reviewed before design by reviewers who had only the spe
      - The drawn word line was not held to the replica that closes it and times SAE. A word line 0.2 ns slower than the replica would close before it is up, and an array row with an ideal ramp into bare bitlines would pass a cell with half the read current.
      - major
      - The replica carries the extracted array's word-line load; the array row drives its word line through the word-line driver's netlist and loads its bitlines with the slice's netlist; the access bench prints the read word line's lag behind the replica at rise and fall. The decoder's tracking row comes with the drawn decoder.
-     - array_split in the array's configuration; wordline_lag_rise_ps and wordline_lag_fall_ps in the access bench; the tracking row with the row decoder
+     - array_split in the array's configuration (run 8: 284 mV at ss_cold); wordline_lag_rise_ps and wordline_lag_fall_ps in the access bench (the replica rises 36 to 92 ps after the read word line and falls only at the reset); the tracking row with the row decoder
      - in part: array_split and the printed lag; the tracking row comes with the decoder
    * - R29
      - The second bank's DOUT select needs a read strobe that caybank does not bring out, and taking SAE brings an unforced VDDP signal into VDD.

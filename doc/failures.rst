@@ -179,3 +179,13 @@ Read energy past its limit with the drawn column
 ------------------------------------------------
 
 With the drawn array and the redrawn slice in place the energy bench gave 2.037 pJ at tt against the limit of 2 pJ. A run of the energy parts on the same netlists with schematic slices gave 1.779 pJ, so about 0.26 pJ comes from the slice's drawn wire: the precharge line alone carries 5.55 fF of wire a slice and the isolation line 3.18 fF, both switching every read, and the amplifier nodes 5.65 fF each against the 3 fF budget. The periphery's own share is large too (control 0.476 pJ, slice drive 0.346 pJ). The amplifier tails went back to 1.5 um, the mux's PMOS halves to 1.0 um and the replica's stack was trimmed to 1.0 um, which shortens the read word line by about 20 ps at ss_cold: 1.999 pJ, with the amplifier nodes still holding at least 66.9 mV on the weakest of 20 samples at ss_cold. The window alone moves the energy by about 0.01 pJ a tenth of a micron of the replica stack (2.037, 2.024 and 2.005 pJ at 0.9, 1.0 and 1.2 um). The margin is thin, and the slice's line wire is where the next saving lies.
+
+A planted fault that no longer applied
+--------------------------------------
+
+Run 8 failed its faults check: the patch of the SAE-chain fault carried the old sense enable nand's line as context, and the nand had been widened from 1 um to 1.5 um for the drawn array, so the patch did not apply and the fault never ran. The patch is now made against the retimed control. A patch's context has to be made again whenever the lines around it change.
+
+A net called le in the column deck
+----------------------------------
+
+The first split bench on the drawn array saved v(le) and stopped with a syntax error before writing its waveforms: ngspice's expressions read le as the less-or-equal operator. The column deck's latch enable net is now called latch_enable. In the macro the net is xmacro.le, which the parser takes as a name.

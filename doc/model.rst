@@ -6,7 +6,7 @@ Real-number model
 Parameters
 ----------
 
-Every figure is a plusarg (``+name=value``), read once at time 0. A run that lacks one stops with ``$fatal`` naming it. ``caybank/icarus.py`` reads them from a file of ``name value`` lines, where ``#`` starts a comment. The model bench writes such a file at each corner from its block runs (see Parameters from block runs), and ``make model_params`` copies the one at tt to ``tests/cases/model_tt.params`` for the self-checking bench and the reset test.
+Every figure is a plusarg (``+name=value``), read once at time 0. A run that lacks one stops with ``$fatal`` naming it. ``caybank/icarus.py`` reads them from a file of ``name value`` lines, where ``#`` starts a comment. The model bench writes such a file at each corner from its block runs (see Parameters from block runs), and ``make model_params`` copies the one at tt to ``tests/cases/model_tt.params`` for the self-checking bench and the reset test. The committed ``tests/cases/model_tt.params`` comes from the bench at tt on commit d7a32dd, before the slice's repair and the drawn array; the self-checking bench and the reset test judge the model's logic, which those figures only place in time.
 
 .. list-table::
    :header-rows: 1
@@ -168,40 +168,55 @@ t_collapse_ns is 50 ns, a shape only. The model bench writes offset_seed 1 into 
 
 The bench then runs the access bench's read on the model (``model/access_tb.sv``: words 30 and 31 hold 0xaa and 0x55, DOUT starts at 0, and the reads of 31 and then 30 are timed) and prints the model's access and its amplifier-node split at SAE in offset sigmas (split_sigmas, the row model_split, at least 6 at every corner). At tt it also runs the access bench's own deck on the macro's transistors and prints the difference of the two access times as access_error_pct (the row model_agreement, at most 15%). A sense enable fired from the input of its delay chain (the planted fault ``tests/faults/sae_from_chain_input.patch``) comes before the word line opens, so the model's split at SAE is 0 and model_split fails (0 at tt, with SAE 7 ps before the word line's 50% point, on commit 2c9ad8f).
 
-At tt and ss_cold, on the slice as drawn before its repair, the bench gave:
+In run 8 (commit f6598ff), on the extracted array and the repaired slice, the bench gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-   * - amplifier-node split at SAE, model and column run
-     - 52.06 mV
-     - 55.64 mV
-   * - bitline split at SAE, column run
-     - 116.87 mV
-     - 110.48 mV
-   * - offset sigma, 20 samples
-     - 6.56 mV
-     - 6.12 mV
-   * - offset sigma, input pair by hand (used)
-     - 8.72 mV
-     - 8.72 mV
-   * - split_sigmas
-     - 5.97, below the row's 6
-     - 6.38
-   * - model access
-     - 0.981 ns
-     - 1.591 ns
-   * - transistor access, access_error_pct
-     - 1.003 ns, 2.23%
-     - not run
-   * - CPU time of the bench, of the 20 samples
-     - 263 s, 84 s
-     - 152 s, 85 s
+   * - Corner
+     - Amplifier-node split at SAE
+     - Bitline split at SAE
+     - Offset sigma, 20 samples (used)
+     - split_sigmas
+     - Model access
+     - Transistor access
+   * - tt
+     - 81.3 mV
+     - 111.6 mV
+     - 9.44 mV
+     - 8.61
+     - 1.077 ns
+     - 1.113 ns (access_error_pct 3.23)
+   * - ss_cold
+     - 81.0 mV
+     - 103.1 mV
+     - 9.37 mV
+     - 8.64
+     - 1.710 ns
+     - 1.825 ns
+   * - ff_hot
+     - 87.0 mV
+     - 120.3 mV
+     - 9.26 mV
+     - 9.39
+     - 0.765 ns
+     - 0.788 ns
+   * - sf_cold
+     - 83.2 mV
+     - 100.6 mV
+     - 9.33 mV
+     - 8.91
+     - 1.392 ns
+     - 1.440 ns
+   * - fs_hot
+     - 74.4 mV
+     - 105.5 mV
+     - 9.40 mV
+     - 7.91
+     - 1.385 ns
+     - 1.444 ns
 
-The split misses the row because the amplifier nodes hold 45% of the bitline split on this slice. At 75% of the same bitline split, the share that the slice's repair aims at, the nodes would hold 88 mV, 10 sigmas.
+The transistor access at the corners other than tt is the access bench's of the same run, printed beside the model's for comparison and not judged. At every corner the samples' sigma lay above the hand estimate of 8.72 mV and was used. The bench took 312 CPU seconds at tt, where it also runs the macro's read, and 177 to 194 s at the other corners. Before the slice's repair the same bench gave 5.97 sigmas at tt (52.1 mV at the amplifier's nodes, sigma 8.72 mV by hand, on commit d7a32dd), below the row's 6.
 
 Benches
 -------

@@ -73,7 +73,7 @@ Three aims of the plan are not met and stand in `signoff/pending`: the read ener
 | selected bitline's further fall from SAE to the next precharge (access bench) | 0.35 to 0.58 V (the design review's runs of the access bench, not run 7) | 0 mV |
 | read energy | 1.910 pJ | 1.9994 pJ |
 
-The array's drawn wire is larger than its estimate (16.1 against 4.5 fF a word line, about 12 against 6 fF a bitline), so the word line rises more slowly and the replica, which now carries the drawn row's wire, closes it later. The repaired slice holds the split at its amplifier's nodes: they are precharged to VDDP by devices of their own, the isolation opens only from the end of precharge until SAE, and the nodes carry 5.65 fF of wire each instead of 9.9 fF, so they hold about 80% of the bitline split instead of 45%. The isolation no longer reopens onto the selected bitline after a read. The amplifier's tail is gated by the isolation line, so it regenerates only once the isolation is cut, which costs about 0.15 ns of access at ss_cold, and the slower word line costs about as much again. The read energy is held just within its limit by the trims described in the design failures.
+The array's drawn wire is larger than its estimate (16.1 against 4.5 fF a word line, about 12 against 6 fF a bitline), so the word line rises more slowly and the replica, which now carries the drawn row's wire, closes it later. The repaired slice holds the split at its amplifier's nodes: they are precharged to VDDP by devices of their own, the isolation opens only from the end of precharge until SAE, and the nodes carry 5.65 fF of wire each instead of 9.9 fF, so they hold 64 to 87% of the bitline split over the 100 samples of run 8 instead of 44 to 59%. The isolation no longer reopens onto the selected bitline after a read. The amplifier's tail is gated by the isolation line, so it regenerates only once the isolation is cut, which costs about 0.15 ns of access at ss_cold, and the slower word line costs about as much again. The read energy is held just within its limit by the trims described in the design failures.
 
 The split bench prints the offset of each sample. Without mismatch it is +0.78 mV at ss_cold, tt and ff_hot, the middle of the bisection's bracket next to zero (means of +0.39 to +0.78 mV and sample sigmas of 9.0 to 9.3 mV over the 20 samples at the five corners in run 8). On the first drawn slice it was -3.3 to -4.1 mV at every corner because the tail coupled unequally to the two amplifier nodes (2.644 against 2.541 fF) and falls about 0.65 V as SAE fires, kicking the nodes by different amounts. The redrawn tail lies under the isolation pair and couples 0.433 and 0.424 fF to sa and sab.
 
@@ -91,7 +91,7 @@ These figures are read from the access bench's waveforms at ss_cold in run 8 (th
 | SAE to the last DOUT bit within 10% | 0.896 ns |
 | selected bitline's further fall from SAE to the next precharge | 0 mV |
 
-The replica word line rises about 90 ps after the read word line at ss_cold (37 to 92 ps over the five corners), because its stack also drives the word-line enable's off and driver gates. It falls only at the reset, more than 1 ns after the read word line, since it must stay up until SAE and the reset have fired. The decoder's tracking row (the read word line within 20 ps of the replica at rise and fall) therefore needs a replica that falls with the read word line, and comes with the drawn decoder.
+The replica word line rises about 90 ps after the read word line at ss_cold (36 to 92 ps over the five corners), because its stack also drives the word-line enable's off and driver gates. It falls only at the reset, more than 1 ns after the read word line, since it must stay up until SAE and the reset have fired. The decoder's tracking row (the read word line within 20 ps of the replica at rise and fall) therefore needs a replica that falls with the read word line, and comes with the drawn decoder.
 
 ### Read energy by part
 
@@ -116,30 +116,30 @@ SLEEP may rise at any time in a cycle whose rising edge registered CE low, and C
 
 ### Simulation cost
 
-Run 7 took 49.7 minutes of wall time on eight cores (`signoff run -j 8`) and 277.3 CPU minutes (user time of `.ci/run` and every process under it, with 1.3 minutes of system time on top). It was not pinned to two cores. The budget is 200 CPU minutes, aiming at 150, so it is missed by 77 CPU minutes (39%); a 2-core machine would need well over two hours of wall time, past the 120-minute limit of CI. Run 5, before the model, took 245.2 CPU minutes and 47.7 minutes of wall time, and run 3, on the schematic slices and pinned to two cores, 250 CPU minutes and 128.8 minutes of wall time. The miss stands in `signoff/pending` as sign_off_cost.
+Run 8 took 66.8 minutes of wall time on eight cores (`signoff run -j 8` on each configuration) and 346.2 CPU minutes (user time of `.ci/run` and every process under it, with 1.7 minutes of system time on top). Its SAE-chain fault did not run, since its patch no longer applied to the retimed control; that fault reran the model bench at five corners for about 11 CPU minutes in run 7. The budget of the architecture is 200 CPU minutes, and this work's own limits are 300 CPU minutes and 60 minutes of wall time on eight cores: all three are missed, and the miss stands in `signoff/pending` as sign_off_cost.
 
-| Bench | CPU minutes, run 7 | Runs |
+| Bench | CPU minutes, run 8 | Runs |
 |---|---|---|
-| march | 155.9 | 200 macro cycles a corner; CPU seconds a cycle 8.66 tt, 12.52 ss_cold (one deck rerun at trtol 1), 8.55 ff_hot, 8.73 sf_cold, 8.31 fs_hot |
-| split | 35.7 | 20 mismatch samples at each of 5 corners, a 6-step bisection each |
-| faults | 19.9 | sae_from_chain_input (model_split at 5 corners) 11.1, wlen_from_clk (read_energy at tt) 7.5, access_wide (read_snm) 1.3, model_dout_on_write under 0.1 |
-| wake | 12.5 | search and timed runs at ss_cold (8.9), phase runs at ff_hot and fs_hot (1.9 and 1.8) |
-| model | 11.2 | block runs at 5 corners (1.9 each, of which the 8 offset runs take about 1.1), and the macro read at tt (1.7) |
-| access | 9.8 | 5 corners, timing recipe |
-| write | 8.4 | 20 samples at sf_cold |
-| energy | 7.7 | tt |
+| march | 187.1 | 200 macro cycles a corner; CPU seconds a cycle 9.04 tt, 9.51 ss_cold, 8.85 ff_hot, 11.88 sf_cold (one deck rerun at trtol 1), 16.86 fs_hot (two decks rerun at trtol 1) |
+| split | 68.0 | 20 mismatch samples at each of 5 corners, the read on the whole drawn array and a 6-step bisection each |
+| model | 17.5 | block runs at 5 corners with 20 offset samples each, and the macro read at tt |
+| write | 17.4 | 20 samples at sf_cold, on the whole drawn array |
+| wake | 12.5 | search and timed runs at ss_cold, phase runs at ff_hot and fs_hot |
+| access | 10.3 | 5 corners, timing recipe |
+| faults | 7.9 | wlen_from_clk (read_energy at tt) 7.3, access_wide (read_snm) 0.6, model_dout_on_write under 0.1 |
 | entry | 7.2 | 4 decks at each of ss_cold and ff_hot |
-| sleep | 7.0 | ff_hot |
-| snm | 1.3 | 30 samples at each of 5 corners |
-| model_check, model_reset | under 0.1 | Icarus |
+| energy | 7.2 | tt |
+| sleep | 6.8 | ff_hot |
+| snm | 1.2 | 30 samples at each of 5 corners |
+| array and slice configurations | under 1 | DRC, LVS, extraction, their rows and the rule script; 0.3 minutes of wall time each |
 
-The command benches print their ngspice user time; for the plain decks and the faults the figure is the time from the first to the last file written in their run folders, one run a core. They add up to 276.7 minutes; the drawn slice's own configuration (DRC, LVS, extraction, its bench at three corners, the rule script and its fault) took under a minute of wall time. The same benches cost 3 to 6% more a run than in run 5 (the march 155.9 against 149.4 minutes on the same decks), as more runs shared the machine's memory. On the same access deck at tt, run alone, the extracted slices cost 8% more CPU than the schematic ones (117.8 against 109.2 s, 6,198 against 6,179 Newton iterations over the same time points): the extracted slice has 59 devices where the schematic has 46, and about 300 wire capacitors.
+The command benches print their ngspice user time; for the plain decks and the faults the figure is the time from the first to the last file written in their run folders, one run a core. Run 8 cost 69 CPU minutes more than run 7, about 80 with the SAE-chain fault that it did not run. Most of it is the drawn array: the column decks of the split and write benches now carry the whole array (1,536 transistors) where they carried 46 cells, and run longer so that the latch enable's fall is seen (the split bench from 35.7 to 68.0 minutes, the write bench from 8.4 to 17.4). The model bench takes 20 offset samples where it took 8 (11.2 to 17.5 minutes). The march rose from 155.9 to 187.1 minutes, mostly at fs_hot and sf_cold, where three decks met solver stops that their reruns at trtol 1 took through; at tt and ff_hot it costs within 5% of run 7 and at ss_cold less. The array's own configuration takes well under a minute. The wall time is set by the march at fs_hot and the read-energy fault, which ran last and alone.
 
-The model adds 31 CPU minutes: its bench at five corners and the SAE-chain fault, which reruns that bench at every corner of model_split. Run 6 (commit ce6f35e) tried a 20 ps step limit in place of 5 ps for the offset bisection's trials. Run alone it took two thirds of the time, but in the whole run the split bench cost 34.1 CPU minutes against 34.3 in run 5, and 3 of the 100 split samples and 4 of the 40 offset runs of the model bench moved by one bisection step, so it was not kept.
+Earlier attempts on the cost, from run 7's record: The model adds 31 CPU minutes: its bench at five corners and the SAE-chain fault, which reruns that bench at every corner of model_split. Run 6 (commit ce6f35e) tried a 20 ps step limit in place of 5 ps for the offset bisection's trials. Run alone it took two thirds of the time, but in the whole run the split bench cost 34.1 CPU minutes against 34.3 in run 5, and 3 of the 100 split samples and 4 of the 40 offset runs of the model bench moved by one bisection step, so it was not kept.
 
 Run 2 cost 574 CPU minutes. What was done since: no more ngspice runs than cores (an iteration cost 24.8 ms with about 20 runs on 8 cores, 16 ms alone); starting every macro deck from initial conditions on the nodes that set the mode instead of an operating point, which fell into gmin stepping for 60 to 100 s a deck; the march's end-of-phase sequences once a corner (200 cycles a corner); the split bench's offset by a 6-step bisection instead of a 51-step staircase, on a read stopped 1.5 ns after the falling edge; a shared register clock with leaner registers and one set of forced slice gates (from 3,168 devices to about 2,750); function decks driving their pins from a pwl through 200 ohm (12% fewer iterations), changing their inputs at the falling edge (5%) and stepping up to 1 ns (3%); and a rerun at trtol 1 only for a deck that stops, in place of a rerun at a relative tolerance of 1e-4. Tried and not kept: the trapezoidal rule from initial conditions (diverged to NaN in a sense window at tt and sf_cold), xmu 0.4 (more iterations), a looser charge tolerance chgtol 1e-13 (half the time points, rejected as a loosened tolerance), a relative tolerance of 2e-3 (read two words wrong without an error), and maxord, itl4, abstol and vntol (no change). The march is 56% of what is left in run 7, and ss_cold costs half again as much a cycle as the other corners; the rest of the gap has not been found.
 
-Only the cost stands in `signoff/pending`, which CI prints.
+The cost, the aims above that are not met and the parts of the specification not built yet (the drawn row decoder, core and periphery, and the second bank with its planted fault) stand in `signoff/pending`, which CI prints.
 
 ## Layout
 
