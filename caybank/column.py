@@ -72,9 +72,7 @@ def start_state(selected, others, asleep=False, dout=0):
     for index in range(1, 8):
         nodes.update(deck.latch_state(f"xslice{index}", f"dout{index}", 0))
 
-    lines = [f".ic v({deck.storage(cell, 'q')})={{{value}*vdd}} v({deck.storage(cell, 'qb')})={{{1 - value}*vdd}}"
-             for cell, value in cells.items()]
-    return cells, lines + deck.ic_lines(nodes)
+    return cells, [deck.cell_ic(cell, value) for cell, value in cells.items()] + deck.ic_lines(nodes)
 
 
 def column_deck(title, includes, operations, selected, others, saves, output, stop=None, dout=0):

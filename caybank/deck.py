@@ -174,16 +174,15 @@ def sample_times(operations, start_ns=START_NS):
     return [times[index] + PERIOD_NS - 0.2 for index, operation in enumerate(operations) if operation[0] == "read"]
 
 
+def cell_ic(cell, value):
+    """The .ic line that stores value (0 or 1) in a bitcell instance."""
+    return f".ic v({storage(cell, 'q')})={{{value}*vdd}} v({storage(cell, 'qb')})={{{1 - value}*vdd}}"
+
+
 def preload(words, prefix="xmacro.xarray"):
     """.ic lines that put a pattern into every cell."""
     cells = patterns.cells_from_words(words)
-    lines = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            value = cells[row][column]
-            node = f"{prefix}.xr{row}c{column}"
-            lines.append(f".ic v({storage(node, 'q')})={{{value}*vdd}} v({storage(node, 'qb')})={{{1 - value}*vdd}}")
-    return lines
+    return [cell_ic(f"{prefix}.xr{row}c{column}", cells[row][column]) for row in range(ROWS) for column in range(COLUMNS)]
 
 
 def driver(name, wave, buffered=True):

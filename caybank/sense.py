@@ -37,6 +37,15 @@ DELAY_STOP_NS = 2.8
 MISMATCH_MV_UM = {"sg13_lv_nmos": 3.9, "sg13_lv_pmos": 2.2}
 
 
+def slice_lines(load_clock):
+    """The slice and its drive with the read window held open, and a register on DOUT clocked by
+    load_clock."""
+    return ["vrenb renb 0 0",
+            "xdrive preb ysel0 ysel1 sae renb force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
+            "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout vdd vdd 0 sense_slice",
+            f"xload q qn {load_clock} dout vbench vbench 0 sg13g2_dfrbp_1"]
+
+
 def offset_deck(includes, bisections=BISECTIONS, range_v=RANGE_V, regeneration=False, center_v=0.0, bracket=True):
     """The slice alone, its selected column driven to a difference that the control block bisects
     over center_v +- range_v. With bracket, the two ends are tried first, so that a log without a
@@ -46,11 +55,8 @@ def offset_deck(includes, bisections=BISECTIONS, range_v=RANGE_V, regeneration=F
     lines = ["caybank sense amplifier offset, bisection of the input difference"]
     lines += [f".include {path}" for path in includes]
     lines += ["", ".param difference=0", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "",
-              "* the read window held open, so sense enable alone shuts the isolation",
-              "vrenb renb 0 0",
-              "xdrive preb ysel0 ysel1 sae renb force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
-              "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout vdd vdd 0 sense_slice",
-              "xload q qn sae dout vbench vbench 0 sg13g2_dfrbp_1", ""]
+              "* the read window held open, so sense enable alone shuts the isolation"]
+    lines += slice_lines("sae") + [""]
 
     lines += [f"vbl bl_src 0 pwl(0 {{vdd}} {APPLY_NS}n {{vdd}} {APPLY_NS + 0.1:.3f}n {{vdd-{COMMON_MODE_V}+difference/2}})",
               f"vblb blb_src 0 pwl(0 {{vdd}} {APPLY_NS}n {{vdd}} {APPLY_NS + 0.1:.3f}n {{vdd-{COMMON_MODE_V}-difference/2}})",
@@ -131,11 +137,8 @@ def delay_deck(includes, window_ns, split_v=DELAY_SPLIT_MV / 1000):
     v(xslice.sab) and v(dout) to delay_rise.txt or delay_fall.txt."""
     lines = ["caybank sense amplifier, sense enable to DOUT at a set split"]
     lines += [f".include {path}" for path in includes]
-    lines += ["", ".param read=1", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "",
-              "vrenb renb 0 0",
-              "xdrive preb ysel0 ysel1 sae renb force pg ys0 ysb0 ys1 ysb1 iso le vdd 0 slice_drive",
-              "xslice bl0 bl1 blb0 blb1 pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout vdd vdd 0 sense_slice",
-              "xload q qn 0 dout vbench vbench 0 sg13g2_dfrbp_1"]
+    lines += ["", ".param read=1", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
+    lines += slice_lines("0")
     lines += [f"xslice{index} vdd vdd vdd vdd pg ys0 ysb0 ys1 ysb1 iso le sae wen din dout{index} vdd vdd 0 sense_slice"
               for index in range(1, 8)]
 
