@@ -3,7 +3,7 @@ caybank datasheet
 
 caybank is a 32-word by 8-bit single-port SRAM macro for IHP SG13G2, built as the packet buffer of a duty-cycled low-power radio. It runs from one supply of 1.08 to 1.32 V at up to 100 MHz. The rising clock edge registers the address, data and controls, and a read completes in the low phase of the same cycle. A power-gated sleep switches the periphery off and keeps all 256 bits, and the macro is ready for its first access 2.5 ns after SLEEP falls.
 
-Every block is a transistor netlist of the kit's 1.2 V sg13_lv devices. The sense slice is drawn and its extracted netlist is simulated in the macro. The array, the decoders and the control are not drawn yet.
+Every block is a transistor netlist of the kit's 1.2 V sg13_lv devices. The array and the sense slice are drawn, and their extracted netlists are simulated in the macro. The decoders and the control are not drawn yet.
 
 Block diagram
 -------------
@@ -219,7 +219,7 @@ Every figure names the netlist it comes from and its run. Run 8 is the whole sig
      - 18.87 ns
      - ss_cold
      - extracted, run 8
-   * - read_energy, 100 MHz
+   * - read_energy, 100 MHz, 16 reads of consecutive words, every DOUT bit toggling
      - at most 2 pJ a read
      - 1.9994 pJ
      - tt
@@ -264,6 +264,8 @@ Every figure names the netlist it comes from and its run. Run 8 is the whole sig
      - 284 mV
      - ss_cold
      - extracted array, run 8
+
+Reads that alternate between words whose addresses differ in every bit, with every DOUT bit toggling, draw more than 2 pJ a read.
 
 The split bench gives the sense offset a mean of +0.39 to +0.78 mV and a sample sigma of 9.0 to 9.3 mV over its 20 samples at each corner, and the model bench's 20 samples 9.26 to 9.44 mV (run 8). Both lie above the input pair's hand estimate of 8.72 mV, since the loads add to it. The mean amplifier-node split is 8.5 to 9.8 of those sigmas, below the twelve that the plan aims at, and the weakest sample keeps 63.8 mV.
 
@@ -419,7 +421,7 @@ The march uses the systematic offset in every slice. No access of the wake recor
 Comparison with the kit's SRAM macro
 ------------------------------------
 
-The kit ships its own single-port macros. The figures below are from the datasheet of RM_IHPSG13_1P_256x8_c3_bm_bist in the kit's SRAM library (its Timing Characteristics, Power Characteristics and Operating Conditions tables and its header), at its typical corner of 1.20 V and 25 C. caybank is given at tt (1.2 V, 27 C).
+The kit ships its own single-port macros. The figures below are from the datasheet of RM_IHPSG13_1P_256x8_c3_bm_bist in the kit's SRAM library (its Timing Characteristics, Power Characteristics and Operating Conditions tables and its header), at its typical corner of 1.20 V and 25 C. caybank is given from run 8, at tt (1.2 V, 27 C) where no other corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -432,16 +434,16 @@ The kit ships its own single-port macros. The figures below are from the datashe
      - 32 words of 8 bits, 256 bits
    * - access time and its reference edge
      - 3.00 / 2.93 ns (the table's rising and falling entries, which it does not define further), from the rising clock edge (5.03 / 4.91 ns at 1.08 V, 125 C)
-     - 1.00 ns from the falling edge, so 6.00 ns from the rising edge at 100 MHz; 1.62 ns from the falling edge at ss_cold
+     - 1.113 ns from the falling edge, so 6.11 ns from the rising edge at 100 MHz; 1.825 ns from the falling edge at ss_cold
    * - energy
      - 13.29 uW/MHz "total typical power", which the document gives as 13.3 pJ a toggle without saying whether a read or a write
-     - 1.91 pJ a read at 100 MHz
+     - 1.9994 pJ a read at 100 MHz, 16 reads of consecutive words, every DOUT bit toggling
    * - leakage or standby
      - 24.75 nW at 25 C (about 21 nA), 163.3 nW at 1.08 V and 125 C; no sleep mode
-     - 0.89 uA in sleep with retention at 1.32 V, 85 C, the periphery gated; no figure at 25 C with VDDP settled
+     - 0.911 uA in sleep with retention at 1.32 V, 85 C, the periphery gated; no figure at 25 C with VDDP settled
    * - area a bit
      - 17,547 um2, 8.57 um2 a bit
-     - about 5,800 um2, 22.7 um2 a bit (estimate)
+     - about 5,150 um2, 20.1 um2 a bit (estimate)
    * - supply
      - 1.08 to 1.32 V
      - 1.08 to 1.32 V
@@ -451,4 +453,4 @@ The kit's macro registers and reads on the rising edge, while caybank registers 
 Verification
 ------------
 
-``signoff run signoff/caybank.toml`` runs every bench at the corners above and holds each figure to its limit, and ``signoff/slice.toml`` signs off the drawn slice (DRC, LVS, extraction and its own rows). The planted faults (an access device widened past the pull-down, the word-line enable taken from CLK, SAE taken from the input of its delay chain, substrate ties left out of the slice, and DOUT updated on a write in the model) must each fail their rows. Items not met yet are listed in ``signoff/pending``.
+``signoff run signoff/caybank.toml`` runs every bench at the corners above and holds each figure to its limit, and ``signoff/slice.toml`` signs off the drawn slice and ``signoff/array.toml`` the drawn array (DRC, LVS, extraction and their own rows). The planted faults (an access device widened past the pull-down, the word-line enable taken from CLK, SAE taken from the input of its delay chain, substrate ties left out of the slice, and DOUT updated on a write in the model) must each fail their rows. Items not met yet are listed in ``signoff/pending``.

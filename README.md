@@ -43,7 +43,7 @@ Every figure below names the run that made it. Run 8 is the whole sign-off of co
 | sleep_current | at most 1.5 uA | 0.911 uA | extracted array and slices | ff_hot | run 8 |
 | sleep_retention | 0 bits lost | 0 | extracted array and slices | ff_hot | run 8 |
 | wake_time | at most 20 ns | 18.87 ns | extracted array and slices | ss_cold | run 8 |
-| read_energy | at most 2 pJ | 1.9994 pJ | extracted array and slices | tt | run 8 |
+| read_energy, 100 MHz, 16 reads of consecutive words, every DOUT bit toggling | at most 2 pJ | 1.9994 pJ | extracted array and slices | tt | run 8 |
 | write_margin (own row) | mean - 3 sigma above 0 ps | 573 ps (20 samples) | extracted array and slices | sf_cold | run 8 |
 | amp_split (own row) | every sample at least 60 mV | 63.8 mV, weakest of 100 samples (means 78 to 89 mV a corner) | extracted array and slices | fs_hot | run 8 |
 | latch_hold (own row) | every sample at least 150 ps | 238 ps, least of 100 samples | extracted array and slices | ff_hot | run 8 |
